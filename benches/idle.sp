@@ -12,8 +12,8 @@ vinn inn_s 0 {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outm) i(lspeaker) i(vbat_src)
+save v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
 tran 2n 60u 0 2n
-wrdata idle.txt v(outp) v(outm) i(lspeaker) i(vbat_src)
+wrdata idle.txt v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
 .endc
 .end

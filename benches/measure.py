@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 WINDOW_TICKS = 128
-IDLE_FIGURES = ("frequency_khz", "skew_deg", "battery_ma", "ripple_ma", "offset_mv")
+IDLE_FIGURES = ("frequency_khz", "skew_deg", "battery_ma", "vbat_pin_ma", "vdd18_ma", "ripple_ma", "offset_mv")
 TICK = 1e-6
 
 
@@ -106,10 +106,16 @@ def idle_figures(record, vbat, periods=10):
     if len(rises_p) < periods + 1:
         return dict.fromkeys(IDLE_FIGURES, math.nan)
     start, stop = last_periods(rises_p, periods)
+
+    # the control rail is made from the cell, so its current counts against the battery too
+    vbat_pin = -average(time, record["i(vbat_src)"], start, stop) * 1e3
+    vdd18 = -average(time, record["i(vdd_src)"], start, stop) * 1e3
     return {
         "frequency_khz": periods / (stop - start) / 1e3,
         "skew_deg": skew_degrees(rises_p, rises_m, start, stop),
-        "battery_ma": -average(time, record["i(vbat_src)"], start, stop) * 1e3,
+        "battery_ma": vbat_pin + vdd18,
+        "vbat_pin_ma": vbat_pin,
+        "vdd18_ma": vdd18,
         "ripple_ma": ac_rms(time, record["i(lspeaker)"], start, stop) * 1e3,
         "offset_mv": average(time, outp - outm, start, stop) * 1e3,
     }

@@ -25,7 +25,7 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def idle_record(frequency=350e3, delay=20e-9, ripple=2e-3, battery=1.5e-3, offset=0.0):
+def idle_record(frequency=350e3, delay=20e-9, ripple=2e-3, battery=1.5e-3, control=0.6e-3, offset=0.0):
     time = np.linspace(0, 60e-6, 120001)
     outp = square(time, frequency)
     outm = square(time, frequency, delay) + offset
@@ -35,6 +35,7 @@ def idle_record(frequency=350e3, delay=20e-9, ripple=2e-3, battery=1.5e-3, offse
         "v(outm)": outm,
         "i(lspeaker)": ripple * math.sqrt(2) * np.sin(2 * np.pi * frequency * time),
         "i(vbat_src)": -battery * np.ones_like(time),
+        "i(vdd_src)": -control * np.ones_like(time),
     }
 
 
@@ -54,7 +55,9 @@ def test_idle_figures_known_signal():
     assert figures["frequency_khz"] == pytest.approx(350, rel=1e-3)
     assert figures["skew_deg"] == pytest.approx(360 * 20e-9 * 350e3, rel=0.02)
     assert figures["ripple_ma"] == pytest.approx(2.0, rel=0.01)
-    assert figures["battery_ma"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["battery_ma"] == pytest.approx(2.1, rel=1e-6)
+    assert figures["vbat_pin_ma"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["vdd18_ma"] == pytest.approx(0.6, rel=1e-6)
     assert figures["offset_mv"] == pytest.approx(0, abs=30)
 
 
@@ -185,3 +188,10 @@ def test_a_dead_output_gives_no_figure():
     record = idle_record()
     record["v(outm)"] = np.zeros_like(record["time"])
     assert math.isinf(measure.idle_figures(record, 3.6)["skew_deg"])
+
+
+def test_idle_battery_current_needs_both_supplies():
+    record = idle_record()
+    del record["i(vdd_src)"]
+    with pytest.raises(KeyError):
+        measure.idle_figures(record, 3.6)

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_mode_cosim.so
 CORNER ?= tt
 
-.PHONY: all setup cosim tables idle test blocks crossover lint clean
+.PHONY: all setup cosim tables idle test blocks crossover crossings montecarlo idlenoise lint clean
 
 all: cosim
 
@@ -41,6 +41,23 @@ blocks: setup
 
 crossover: setup
 	$(PYTHON) model/behavioural.py crossover
+
+# records made outside CI, each left in build/records/NAME/spec
+SWEEPS := signoff/records/sweeps.toml
+CROSSINGS := ss_cold_low,ss_hot_high,ss_hot_low,ff_hot_low,ff_hot_high,ff_cold_high,ff_cold_low
+JOBS ?= 8
+
+crossings: setup cosim
+	signoff sim $(SWEEPS) idle battery opamp_loop opamp_noise comparator_high comparator_low comparator_offset latch bias \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings
+	signoff sim $(SWEEPS) window driver bridge sense supervisor \
+		--corner $(CROSSINGS) --at vbat=2.7,3.6,4.8 -j $(JOBS) --out build/records/crossings_battery
+
+montecarlo: setup cosim
+	signoff sim $(SWEEPS) idle comparator_offset opamp_loop --corner tt --samples 50 -j $(JOBS) --out build/records/montecarlo
+
+idlenoise: setup cosim
+	signoff sim $(SWEEPS) idlenoise --corner tt -j $(JOBS) --out build/records/idlenoise
 
 lint:
 	verilator --lint-only -Wall -sv --top-module test_mode_cosim rtl/test_mode_cosim.sv rtl/test_mode.sv

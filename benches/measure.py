@@ -121,6 +121,30 @@ def idle_figures(record, vbat, periods=10):
     }
 
 
+NOISE_BANDS = ((3e3, 6e3), (6e3, 10e3), (10e3, 15e3), (15e3, 20e3))
+
+
+def band_noise(time, value, start, bands=NOISE_BANDS, step=5e-9):
+    """RMS of value over each frequency band, from a Hann-windowed spectrum of the record after start."""
+    if time[-1] - start < 1 / bands[0][0]:
+        raise BadRecord("the record is too short for the lowest band")
+    grid = np.arange(start, time[-1], step)
+    window = np.hanning(len(grid))
+    spectrum = np.fft.rfft(np.interp(grid, time, value) * window)
+    bins = np.fft.rfftfreq(len(grid), step)
+    density = 2 * np.abs(spectrum) ** 2 * step / np.sum(window ** 2)
+    return [math.sqrt(np.sum(density[(bins >= low) & (bins < high)]) * bins[1]) for low, high in bands]
+
+
+def idlenoise_figures(record, settle=60e-6, load=8.0):
+    """Speaker voltage noise (current times the load resistance) over the audio band that the record resolves."""
+    bands = band_noise(record["time"], record["i(lspeaker)"] * load, settle)
+    figures = {"noise_uv": math.sqrt(sum(value ** 2 for value in bands)) * 1e6}
+    for (low, high), value in zip(NOISE_BANDS, bands):
+        figures[f"noise_{low / 1e3:.0f}k_nv"] = value / math.sqrt(high - low) * 1e9
+    return figures
+
+
 def tone_figures(record, frequency, periods=2, harmonics=10):
     """Gain from the output's component in phase with the input, and THD of the last period."""
     time = record["time"]
@@ -220,12 +244,14 @@ def report(figures):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: measure.py idle|battery|tone|testmode|startup")
+        raise SystemExit("usage: measure.py idle|idlenoise|battery|tone|testmode|startup")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vbat = float(os.environ["SIGNOFF_VBAT"])
     bench = argv[1]
     if bench == "idle":
         report(idle_figures(load(folder / "idle.txt"), vbat))
+    elif bench == "idlenoise":
+        report(idlenoise_figures(load(folder / "idlenoise.txt")))
     elif bench == "battery":
         frequencies = {level: idle_figures(load(folder / f"battery_{level}.txt"), level)["frequency_khz"]
                        for level in (2.7, 3.6, 4.8)}

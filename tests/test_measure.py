@@ -195,3 +195,34 @@ def test_idle_battery_current_needs_both_supplies():
     del record["i(vdd_src)"]
     with pytest.raises(KeyError):
         measure.idle_figures(record, 3.6)
+
+
+def noise_record(tones, duration=400e-6, step=5e-9):
+    time = np.arange(0, duration, step)
+    current = sum(amplitude * np.sin(2 * np.pi * frequency * time) for frequency, amplitude in tones)
+    return {"time": time, "i(lspeaker)": current}
+
+
+def test_idle_noise_takes_a_tone_in_the_band_at_its_rms():
+    figures = measure.idlenoise_figures(noise_record([(12.5e3, 1e-6)]))
+    assert figures["noise_uv"] == pytest.approx(8 * 1e-6 / math.sqrt(2) * 1e6, rel=0.03)
+    assert figures["noise_10k_nv"] > 10 * figures["noise_3k_nv"]
+
+
+def test_idle_noise_leaves_the_switching_ripple_and_the_offset_out():
+    inside = measure.idlenoise_figures(noise_record([(7e3, 1e-7)]))["noise_uv"]
+    record = noise_record([(7e3, 1e-7), (350e3, 1e-3)])
+    record["i(lspeaker)"] = record["i(lspeaker)"] + 1e-3
+    assert measure.idlenoise_figures(record)["noise_uv"] == pytest.approx(inside, rel=0.1)
+
+
+def test_idle_noise_bands_keep_their_order():
+    low = measure.idlenoise_figures(noise_record([(4e3, 2e-6), (17e3, 1e-6)]))
+    assert low["noise_3k_nv"] > low["noise_15k_nv"] > 0
+    high = measure.idlenoise_figures(noise_record([(4e3, 1e-6), (17e3, 2e-6)]))
+    assert high["noise_15k_nv"] > high["noise_3k_nv"]
+
+
+def test_idle_noise_needs_a_long_record():
+    with pytest.raises(measure.BadRecord):
+        measure.idlenoise_figures(noise_record([(10e3, 1e-6)], duration=100e-6))

@@ -46,7 +46,8 @@ xdut ref s out ib vdd vss opamp
 save v(out) v(vc) v(s) v(ref) i(vprobe) i(vdd)
 op
 let supply_ua = -i(vdd)*1e6
-print supply_ua
+let offset_mv = (v(s) - v(ref))*1e3
+print supply_ua offset_mv
 
 ac dec 40 1 1g
 alter iprobe acmag=1

@@ -20,13 +20,13 @@ xlow low_inp low_inm vdd low_out low_ib vdd vss comparator_low
 .control
 save v(high_out) v(low_out)
 let half_vdd = vdd / 2
-dc vhigh -30m 30m 0.05m
+dc vhigh -100m 100m 0.05m
 meas dc high_input find v-sweep when v(high_out)=$&half_vdd rise=1
 let high_offset_mv = 1e3 * high_input
 print high_offset_mv
 
 * a new dc plot leaves the first one's vectors behind
-dc vlow -30m 30m 0.05m
+dc vlow -100m 100m 0.05m
 meas dc low_input find v-sweep when v(low_out)=$&half_vdd rise=1
 let low_offset_mv = 1e3 * low_input
 print low_offset_mv

@@ -1,0 +1,324 @@
+import math
+import os
+
+import gdstk
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    layer_number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
+
+
+def label(cell, net, layer, x, y):
+    layer_number, texttype = TEXT[layer]
+    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size, space):
+    """Centred array of square cuts inside a box that already holds the enclosures."""
+    columns = max(1, int((x1 - x0 + space + 1e-6) // (size + space)))
+    rows = max(1, int((y1 - y0 + space + 1e-6) // (size + space)))
+    left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
+    bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = snap(left + i * (size + space))
+            y = snap(bottom + j * (size + space))
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+# via stacks: cut size and space, and the half sizes of the pads below and above one cut
+CUT = {"mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
+PAD = {
+    "mcon": ((0.085, 0.165), (0.145, 0.145)),
+    "via1": ((0.16, 0.13), (0.16, 0.13)),
+    "via2": ((0.185, 0.14), (0.25, 0.25)),
+    "via3": ((0.25, 0.25), (0.25, 0.25)),
+}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+
+
+def via(cell, x, y, bottom, top, nx=1, ny=1):
+    """Cuts from layer bottom up to layer top, nx by ny of each, centred on (x, y)."""
+    for level in range(STACK.index(bottom), STACK.index(top)):
+        cut = ("mcon", "via1", "via2", "via3")[level]
+        size, space = CUT[cut]
+        half_x = (nx * size + (nx - 1) * space) / 2
+        half_y = (ny * size + (ny - 1) * space) / 2
+        for layer, (px, py) in zip(STACK[level:level + 2], PAD[cut]):
+            grow_x, grow_y = px - size / 2, py - size / 2
+            rect(cell, layer, x - half_x - grow_x, y - half_y - grow_y, x + half_x + grow_x, y + half_y + grow_y)
+        cuts(cell, cut, x - half_x, y - half_y, x + half_x, y + half_y, size, space)
+
+
+WIDTH = {"li": 0.17, "met1": 0.26, "met2": 0.3, "met3": 0.4, "met4": 0.4}
+
+
+def wire(cell, layer, points, width=None):
+    """Manhattan path on one layer, square ends reaching half a width past each point."""
+    width = width or WIDTH[layer]
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        rect(cell, layer, min(x0, x1) - width / 2, min(y0, y1) - width / 2,
+             max(x0, x1) + width / 2, max(y0, y1) + width / 2)
+
+
+# transistors
+
+SD = 0.34          # source and drain width between gates
+END = 0.315        # diffusion past the outer gates
+BAR = 0.34         # diffusion edge to gate bar
+BAR_Y = 0.505      # diffusion edge to the centre of a gate bar
+LINE = 0.44        # pitch of met2 lines
+IMPLANT = {"nfet": "nsdm", "pfet": "psdm"}
+
+
+class Island:
+    """Coordinates of one drawn transistor island."""
+
+
+def mos(cell, x0, y0, kind, w, l, gates, strips, bottom=()):
+    """One diffusion island, gates[i] between strips[i] and strips[i + 1].
+
+    Gate nets in bottom are contacted by bars below the island, the others by bars above.
+    A gate named "dummy" at either end is tied to its outer strip.
+    """
+    assert len(strips) == len(gates) + 1
+    island = Island()
+    island.w, island.l, island.strips = w, l, strips
+    island.gate_x = [x0 + END + i * (l + SD) for i in range(len(gates))]
+    island.strip_x = [x0 + 0.145] + [x + l + SD / 2 for x in island.gate_x[:-1]] + [island.gate_x[-1] + l + 0.17]
+    x1 = island.gate_x[-1] + l + END
+    island.x0, island.x1, island.y0 = x0, x1, y0
+    rect(cell, "diff", x0, y0, x1, y0 + w)
+    rect(cell, IMPLANT[kind.split("_")[0]], x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+    if kind.endswith("lvt"):
+        rect(cell, "lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + w + 0.18)
+
+    # bars join runs of equal gate nets on one side
+    island.bars = []
+    for side in (1, -1):
+        run = []
+        for i, net in enumerate(gates + ["end"]):
+            if net != "end" and (net == "dummy" or (net in bottom) != (side < 0)):
+                continue
+            if run and (net != gates[run[0]]):
+                island.bars.append((gates[run[0]], side, run))
+                run = []
+            if net != "end":
+                run.append(i)
+    for net, side, run in island.bars:
+        left, right = island.gate_x[run[0]], island.gate_x[run[-1]] + l
+        if right - left < 0.27:
+            left, right = (left + right) / 2 - 0.135, (left + right) / 2 + 0.135
+        edge = y0 + w + BAR if side > 0 else y0 - BAR
+        centre = edge + side * 0.165
+        rect(cell, "poly", left, edge, right, edge + side * 0.33)
+        count = max(1, int((right - left - 0.1 + 0.19) // 0.36))
+        start = (left + right) / 2 - (count * 0.36 - 0.19) / 2
+        for i in range(count):
+            rect(cell, "licon", start + i * 0.36, centre - 0.085, start + i * 0.36 + 0.17, centre + 0.085)
+            rect(cell, "mcon", start + i * 0.36, centre - 0.085, start + i * 0.36 + 0.17, centre + 0.085)
+        rect(cell, "li", start, edge, start + count * 0.36 - 0.19, edge + side * 0.33)
+        rect(cell, "met1", start - 0.06, centre - 0.145, start + count * 0.36 - 0.13, centre + 0.145)
+    for side in (1, -1):
+        if any(bar[1] == side for bar in island.bars) or (side > 0 and "dummy" in gates):
+            edge = y0 + w + BAR if side > 0 else y0 - BAR
+            rect(cell, "npc", x0 - 0.1, edge - side * 0.1, x1 + 0.1, edge + side * 0.43)
+
+    for x, net in zip(island.gate_x, gates):
+        top = y0 + w + BAR + 0.01 if net == "dummy" or net not in bottom else y0 + w + 0.13
+        low = y0 - BAR - 0.01 if net in bottom else y0 - 0.13
+        rect(cell, "poly", x, low, x + l, top)
+
+    # dummy heads
+    for index, strip in ((0, 0), (len(gates) - 1, len(strips) - 1)):
+        if gates[index] != "dummy":
+            continue
+        centre_x = island.gate_x[index] + l / 2
+        half = max(l, 0.27) / 2
+        edge = y0 + w + BAR
+        rect(cell, "poly", centre_x - half, edge, centre_x + half, edge + 0.33)
+        rect(cell, "licon", centre_x - 0.085, edge + 0.08, centre_x + 0.085, edge + 0.25)
+        sx = island.strip_x[strip]
+        rect(cell, "li", min(centre_x, sx) - 0.085, edge, max(centre_x, sx) + 0.085, edge + 0.33)
+        rect(cell, "li", sx - 0.085, y0 + w / 2, sx + 0.085, edge + 0.33)
+
+    # strips
+    count = max(1, int((w - 0.12 + 0.17 + 1e-6) // 0.34))
+    first = y0 + w / 2 - (count * 0.34 - 0.17) / 2
+    mcount = max(1, int((w - 0.12 + 0.19 + 1e-6) // 0.36))
+    mfirst = y0 + w / 2 - (mcount * 0.36 - 0.19) / 2
+    for x in island.strip_x:
+        for j in range(count):
+            rect(cell, "licon", x - 0.085, first + j * 0.34, x + 0.085, first + j * 0.34 + 0.17)
+        rect(cell, "li", x - 0.085, first - 0.08, x + 0.085, first + count * 0.34 - 0.17 + 0.08)
+        for j in range(mcount):
+            rect(cell, "mcon", x - 0.085, mfirst + j * 0.36, x + 0.085, mfirst + j * 0.36 + 0.17)
+        rect(cell, "met1", x - 0.13, y0 - 0.22, x + 0.13, y0 + w + 0.22)
+    return island
+
+
+def tap(cell, kind, x0, y0, x1, y1):
+    """Substrate ("p") or well ("n") tap with its contacts up to met1."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    cuts(cell, "licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+    rect(cell, "li", x0, y0, x1, y1)
+    cuts(cell, "mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06, 0.17, 0.19)
+    rect(cell, "met1", x0, y0, x1, y1)
+
+
+# blocks: bands of devices on the left, one met3 trunk a net on the right
+
+TRUNK = 0.8
+
+
+class Block:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.lines = []        # (net, y, x_start, x_end) of every met2 line
+        self.top = 0.0
+        self.right = 0.0
+
+    def line(self, net, y, x0, x1):
+        rect(self.cell, "met2", x0, y - 0.15, x1, y + 0.15)
+        self.lines.append((net, y, x0, x1))
+        self.right = max(self.right, x1)
+
+    def band(self, islands, buses, gap=0.8, x0=0.0, space=0.6):
+        """A row of islands with shared met2 buses, bottom up, and gate lines.
+
+        islands holds (kind, w, l, gates, strips, bottom) for each island.
+        """
+        cell = self.cell
+        below = {g for i in islands for g in i[3] if g in i[5]}
+        y0 = self.top + space + (BAR_Y + LINE * (len(below) - 1) + 0.3 if below else 0.3)
+        drawn = []
+        x = x0
+        for kind, w, l, gates, strips, bottom in islands:
+            island = mos(cell, x, y0, kind, w, l, gates, strips, bottom)
+            drawn.append(island)
+            x = island.x1 + gap
+        x1 = x - gap
+        w_min = min(i.w for i in drawn)
+        w_max = max(i.w for i in drawn)
+
+        # source and drain buses
+        lo, hi = y0 - 0.06, y0 + w_min + 0.06
+        step = (hi - lo) / (len(buses) - 1) if len(buses) > 1 else 0
+        assert len(buses) == 1 or step >= LINE, (buses, w_min)
+        bus_y = [snap(lo + i * step) if len(buses) > 1 else snap(y0 + w_min / 2) for i in range(len(buses))]
+        for net, y in zip(buses, bus_y):
+            self.line(net, y, x0 - 0.3, x1 + 0.3)
+        for island in drawn:
+            for sx, net in zip(island.strip_x, island.strips):
+                ys = [y for bus, y in zip(buses, bus_y) if bus == net]
+                assert ys, net
+                for y in ys:
+                    rect(cell, "via1", sx - 0.075, y - 0.075, sx + 0.075, y + 0.075)
+
+        # gate lines, one level a net on each side
+        levels = {1: [], -1: []}
+        for island in drawn:
+            for net, side, run in island.bars:
+                if net not in levels[side]:
+                    levels[side].append(net)
+        top = y0 + w_max + 0.77
+        for side in (1, -1):
+            base = y0 + w_max + BAR_Y if side > 0 else y0 - BAR_Y
+            for k, net in enumerate(levels[side]):
+                y = snap(base + side * k * LINE)
+                self.line(net, y, x0 - 0.3, x1 + 0.3)
+                if side > 0:
+                    top = max(top, y + 0.15)
+            for island in drawn:
+                for net, side_, run in island.bars:
+                    if side_ != side:
+                        continue
+                    y = snap(base + side * levels[side].index(net) * LINE)
+                    bar_y = island.y0 + island.w + BAR_Y if side > 0 else island.y0 - BAR_Y
+                    bx = (island.gate_x[run[0]] + island.gate_x[run[-1]] + island.l) / 2
+                    rect(cell, "met1", bx - 0.16, min(y, bar_y) - 0.13, bx + 0.16, max(y, bar_y) + 0.13)
+                    rect(cell, "via1", bx - 0.075, y - 0.075, bx + 0.075, y + 0.075)
+        self.top = top
+        return drawn
+
+    def taps(self, kind, net, x0, x1, space=0.6):
+        y0 = self.top + space
+        tap(self.cell, kind, x0, y0, x1, y0 + 0.41)
+        y = snap(y0 + 0.205)
+        rect(self.cell, "met1", x1 - 0.3, y - 0.205, x1 + 0.5, y + 0.205)
+        rect(self.cell, "via1", x1 + 0.1 - 0.075, y - 0.075, x1 + 0.1 + 0.075, y + 0.075)
+        self.line(net, y, x1 - 0.2, x1 + 0.5)
+        self.top = y0 + 0.41
+        return y0
+
+    def trunks(self, order, ports):
+        """Extends every line to its net's trunk; nets with one line and no port keep none."""
+        counts = {}
+        for net, *_ in self.lines:
+            counts[net] = counts.get(net, 0) + 1
+        needed = [n for n in order if counts.get(n, 0) > 1 or n in ports]
+        missing = [n for n in counts if (counts[n] > 1 or n in ports) and n not in needed]
+        assert not missing, missing
+        start = self.right + 1.0
+        self.trunk_x = {net: start + i * TRUNK for i, net in enumerate(needed)}
+        bottom = -0.5
+        for net, y, x0, x1 in self.lines:
+            if net in self.trunk_x:
+                tx = self.trunk_x[net]
+                rect(self.cell, "met2", x1 - 0.3, y - 0.15, tx + 0.185, y + 0.15)
+                rect(self.cell, "via2", tx - 0.1, y - 0.1, tx + 0.1, y + 0.1)
+        for net, tx in self.trunk_x.items():
+            rect(self.cell, "met3", tx - 0.2, bottom, tx + 0.2, self.top + 0.5)
+            if net in ports:
+                label(self.cell, net, "met3", tx, self.top + 0.3)
+        self.width = start + len(needed) * TRUNK
+
+
+# latch
+
+def latch():
+    block = Block("latch")
+    block.taps("p", "VSS", 0, 8)
+    block.band([("nfet", 0.5, 0.15, ["RST"], ["VSS", "rstb"], ())], ["VSS", "rstb"])
+    block.band([("nfet", 1, 0.15, ["R", "RST", "QB", "Q"], ["Q", "VSS", "Q", "VSS", "QB"], ("RST", "Q"))],
+               ["Q", "VSS", "QB"])
+    block.band([("nfet", 2, 0.15, ["S", "rstb"], ["VSS", "qbn", "QB"], ("rstb",))], ["VSS", "qbn", "QB"])
+    block.taps("p", "VSS", 0, 8)
+    well = block.top + 1.0
+    block.taps("n", "VDD", 0, 8, space=1.4)
+    block.band([("pfet", 1, 0.15, ["RST"], ["VDD", "rstb"], ())], ["VDD", "rstb"])
+    block.band([("pfet", 3, 0.15, ["QB", "R", "RST", "Q", "S", "rstb"], ["Q", "qp2", "qp1", "VDD", "qbp", "QB", "qbp"],
+                 ("R", "Q", "rstb"))], ["Q", "qp2", "qp1", "VDD", "qbp", "QB"])
+    block.taps("n", "VDD", 0, 8)
+    rect(block.cell, "nwell", -0.5, well, 8.5, block.top + 0.5)
+    block.top += 0.5
+    block.trunks(["VSS", "VDD", "RST", "R", "S", "rstb", "Q", "QB"], ["S", "R", "RST", "Q", "QB", "VDD", "VSS"])
+    return block
+
+
+if __name__ == "__main__":
+    os.makedirs("build/gds", exist_ok=True)
+    for make in (latch,):
+        block = make()
+        library = gdstk.Library()
+        library.add(block.cell)
+        library.write_gds(f"build/gds/{block.cell.name}.gds")

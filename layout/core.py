@@ -196,6 +196,9 @@ class Block:
         self.lines = []        # (net, y, x_start, x_end) of every met2 line
         self.top = 0.0
         self.right = 0.0
+        self.span = 0.0
+        self.pending = []
+        self.wells = []
 
     def line(self, net, y, x0, x1):
         rect(self.cell, "met2", x0, y - 0.15, x1, y + 0.15)
@@ -209,7 +212,13 @@ class Block:
         """
         cell = self.cell
         below = {g for i in islands for g in i[3] if g in i[5]}
-        y0 = self.top + space + (BAR_Y + LINE * (len(below) - 1) + 0.3 if below else 0.3)
+        w_min = min(i[1] for i in islands)
+        w_max = max(i[1] for i in islands)
+
+        # buses that do not fit over the narrowest island go below it, where no gate bar is
+        extra = max(0.0, (len(buses) - 1) * LINE - (w_min + 0.12))
+        assert not (extra and below), (buses, w_min)
+        y0 = self.top + space + (BAR_Y + LINE * (len(below) - 1) + 0.3 if below else 0.3 + extra)
         drawn = []
         x = x0
         for kind, w, l, gates, strips, bottom in islands:
@@ -217,18 +226,17 @@ class Block:
             drawn.append(island)
             x = island.x1 + gap
         x1 = x - gap
-        w_min = min(i.w for i in drawn)
-        w_max = max(i.w for i in drawn)
+        self.span = max(self.span, x1)
 
-        # source and drain buses
-        lo, hi = y0 - 0.06, y0 + w_min + 0.06
+        lo, hi = y0 - 0.06 - extra, y0 + w_min + 0.06
         step = (hi - lo) / (len(buses) - 1) if len(buses) > 1 else 0
-        assert len(buses) == 1 or step >= LINE, (buses, w_min)
         bus_y = [snap(lo + i * step) if len(buses) > 1 else snap(y0 + w_min / 2) for i in range(len(buses))]
         for net, y in zip(buses, bus_y):
             self.line(net, y, x0 - 0.3, x1 + 0.3)
         for island in drawn:
             for sx, net in zip(island.strip_x, island.strips):
+                if extra:
+                    rect(cell, "met1", sx - 0.13, lo - 0.16, sx + 0.13, y0)
                 ys = [y for bus, y in zip(buses, bus_y) if bus == net]
                 assert ys, net
                 for y in ys:
@@ -260,18 +268,25 @@ class Block:
         self.top = top
         return drawn
 
-    def taps(self, kind, net, x0, x1, space=0.6):
-        y0 = self.top + space
-        tap(self.cell, kind, x0, y0, x1, y0 + 0.41)
-        y = snap(y0 + 0.205)
-        rect(self.cell, "met1", x1 - 0.3, y - 0.205, x1 + 0.5, y + 0.205)
-        rect(self.cell, "via1", x1 + 0.1 - 0.075, y - 0.075, x1 + 0.1 + 0.075, y + 0.075)
-        self.line(net, y, x1 - 0.2, x1 + 0.5)
-        self.top = y0 + 0.41
-        return y0
+    def taps(self, kind, net, space=0.6):
+        """Tap strip across the block, drawn once the widest band is known."""
+        self.pending.append((kind, net, self.top + space))
+        self.top += space + 0.41
+
+    def well(self, bottom):
+        self.wells.append((bottom, self.top))
 
     def trunks(self, order, ports):
         """Extends every line to its net's trunk; nets with one line and no port keep none."""
+        for kind, net, y0 in self.pending:
+            x1 = self.span
+            tap(self.cell, kind, 0, y0, x1, y0 + 0.41)
+            y = snap(y0 + 0.205)
+            rect(self.cell, "met1", x1 - 0.3, y - 0.205, x1 + 0.5, y + 0.205)
+            rect(self.cell, "via1", x1 + 0.1 - 0.075, y - 0.075, x1 + 0.1 + 0.075, y + 0.075)
+            self.line(net, y, x1 - 0.2, x1 + 0.5)
+        for y0, y1 in self.wells:
+            rect(self.cell, "nwell", -0.5, y0, self.span + 0.5, y1)
         counts = {}
         for net, *_ in self.lines:
             counts[net] = counts.get(net, 0) + 1
@@ -297,27 +312,114 @@ class Block:
 
 def latch():
     block = Block("latch")
-    block.taps("p", "VSS", 0, 8)
+    block.taps("p", "VSS")
     block.band([("nfet", 0.5, 0.15, ["RST"], ["VSS", "rstb"], ())], ["VSS", "rstb"])
     block.band([("nfet", 1, 0.15, ["R", "RST", "QB", "Q"], ["Q", "VSS", "Q", "VSS", "QB"], ("RST", "Q"))],
                ["Q", "VSS", "QB"])
     block.band([("nfet", 2, 0.15, ["S", "rstb"], ["VSS", "qbn", "QB"], ("rstb",))], ["VSS", "qbn", "QB"])
-    block.taps("p", "VSS", 0, 8)
+    block.taps("p", "VSS")
     well = block.top + 1.0
-    block.taps("n", "VDD", 0, 8, space=1.4)
+    block.taps("n", "VDD", space=1.4)
     block.band([("pfet", 1, 0.15, ["RST"], ["VDD", "rstb"], ())], ["VDD", "rstb"])
     block.band([("pfet", 3, 0.15, ["QB", "R", "RST", "Q", "S", "rstb"], ["Q", "qp2", "qp1", "VDD", "qbp", "QB", "qbp"],
                  ("R", "Q", "rstb"))], ["Q", "qp2", "qp1", "VDD", "qbp", "QB"])
-    block.taps("n", "VDD", 0, 8)
-    rect(block.cell, "nwell", -0.5, well, 8.5, block.top + 0.5)
+    block.taps("n", "VDD")
     block.top += 0.5
+    block.well(well)
     block.trunks(["VSS", "VDD", "RST", "R", "S", "rstb", "Q", "QB"], ["S", "R", "RST", "Q", "QB", "VDD", "VSS"])
+    return block
+
+
+# comparators
+# Each input pair and each load mirror is split into two fingers a device, ABBA with tied dummies.
+
+def comparator_high():
+    block = Block("comparator_high")
+    block.taps("p", "VSS")
+    block.band([
+        ("nfet", 1, 1, ["dummy", "nbias", "nbias", "dummy"], ["nbias", "nbias", "VSS", "hold", "hold"], ()),
+        ("nfet", 1, 1, ["dummy", "nbias", "nbias", "nbias", "dummy"], ["tail", "tail", "VSS", "tail_boost", "VSS", "VSS"], ()),
+        ("nfet", 1, 1, ["dummy", "replica", "replica", "replica", "dummy"],
+         ["replica", "replica", "VSS", "second", "VSS", "VSS"], ()),
+    ], ["nbias", "hold", "tail_boost", "replica", "second", "tail", "VSS"])
+    block.band([("nfet", 2, 0.3, ["dummy", "INP", "INM", "INM", "INP", "dummy"],
+                 ["mirror", "mirror", "tail", "first", "tail", "mirror", "mirror"], ("INM",))],
+               ["mirror", "tail", "first"])
+    block.band([
+        ("nfet", 1, 0.15, ["EN"], ["tail", "tail_boost"], ()),
+        ("nfet", 1, 0.15, ["enb"], ["second", "hold"], ()),
+        ("nfet", 1, 0.15, ["buffer2"], ["OUT", "VSS"], ()),
+        ("nfet", 0.42, 0.15, ["second", "EN"], ["buffer1", "VSS", "enb"], ()),
+        ("nfet", 0.42, 0.15, ["buffer1"], ["VSS", "buffer2"], ()),
+    ], ["tail", "tail_boost", "second", "hold", "OUT", "enb", "buffer1", "buffer2", "VSS"])
+    block.taps("p", "VSS")
+    well = block.top + 1.0
+    block.taps("n", "VDD", space=1.4)
+    block.band([
+        ("pfet_lvt", 1, 0.5, ["dummy", "IB", "IB", "IB", "IB", "IB", "dummy"],
+         ["nbias", "nbias", "VDD", "IB", "VDD", "IB", "VDD", "VDD"], ()),
+        ("pfet_lvt", 1, 0.5, ["dummy", "mirror", "mirror", "mirror", "mirror", "dummy"],
+         ["mirror", "mirror", "VDD", "first", "VDD", "mirror", "mirror"], ()),
+        ("pfet_lvt", 1, 0.5, ["mirror"], ["replica", "VDD"], ()),
+    ], ["IB", "nbias", "replica", "first", "mirror", "VDD"])
+    block.band([("pfet_lvt", 2, 0.5, ["first"], ["second", "VDD"], ()),
+                ("pfet", 2, 0.15, ["second", "buffer2"], ["buffer1", "VDD", "OUT"], ()),
+                ("pfet", 1, 0.15, ["EN", "buffer1"], ["enb", "VDD", "buffer2"], ())],
+               ["second", "buffer1", "OUT", "enb", "buffer2", "VDD"])
+    block.taps("n", "VDD")
+    block.top += 0.5
+    block.well(well)
+    block.trunks(["VSS", "VDD", "IB", "INP", "INM", "EN", "OUT", "nbias", "tail", "tail_boost", "hold", "replica",
+                  "mirror", "first", "second", "enb", "buffer1", "buffer2"],
+                 ["INP", "INM", "EN", "OUT", "IB", "VDD", "VSS"])
+    return block
+
+
+def comparator_low():
+    block = Block("comparator_low")
+    block.taps("p", "VSS")
+    block.band([
+        ("nfet_lvt", 1, 0.5, ["dummy", "mirror", "mirror", "mirror", "mirror", "dummy"],
+         ["mirror", "mirror", "VSS", "first", "VSS", "mirror", "mirror"], ()),
+        ("nfet_lvt", 1, 0.5, ["mirror"], ["replica", "VSS"], ()),
+        ("nfet_lvt", 2, 0.5, ["first"], ["second", "VSS"], ()),
+    ], ["replica", "second", "first", "mirror", "VSS"])
+    block.band([
+        ("nfet", 0.42, 0.15, ["EN", "second"], ["enb", "VSS", "buffer1"], ()),
+        ("nfet", 0.42, 0.15, ["buffer1"], ["VSS", "buffer2"], ()),
+        ("nfet", 1, 0.15, ["buffer2"], ["VSS", "OUT"], ()),
+    ], ["enb", "buffer1", "buffer2", "OUT", "VSS"])
+    block.taps("p", "VSS")
+    well = block.top + 1.0
+    block.taps("n", "VDD", space=1.4)
+    block.band([("pfet_lvt", 1, 0.5, ["dummy", "IB", "IB", "IB", "IB", "IB", "IB", "IB", "IB", "dummy"],
+                 ["tail", "tail", "VDD", "IB", "VDD", "IB", "VDD", "tail_boost", "VDD", "tail_boost", "tail_boost"], ())],
+               ["tail", "IB", "tail_boost", "VDD"])
+    block.band([("pfet_lvt", 2, 0.35, ["dummy", "INP", "INM", "INM", "INP", "dummy"],
+                 ["mirror", "mirror", "tail", "first", "tail", "mirror", "mirror"], ("INM",))],
+               ["mirror", "tail", "first"])
+    block.band([
+        ("pfet", 1, 0.5, ["replica", "replica"], ["pullup_boost", "VDD", "second"], ()),
+        ("pfet", 1, 0.5, ["replica"], ["VDD", "replica"], ()),
+    ], ["pullup_boost", "second", "replica", "VDD"])
+    block.band([
+        ("pfet", 1, 0.15, ["EN", "buffer1"], ["enb", "VDD", "buffer2"], ()),
+        ("pfet", 1, 0.15, ["enb"], ["second", "pullup_boost"], ()),
+        ("pfet", 2, 0.15, ["enb"], ["tail", "tail_boost"], ()),
+        ("pfet", 2, 0.15, ["second", "buffer2"], ["buffer1", "VDD", "OUT"], ()),
+    ], ["enb", "second", "pullup_boost", "tail", "tail_boost", "buffer1", "buffer2", "OUT", "VDD"])
+    block.taps("n", "VDD")
+    block.top += 0.5
+    block.well(well)
+    block.trunks(["VSS", "VDD", "IB", "INP", "INM", "EN", "OUT", "tail", "tail_boost", "replica", "mirror", "first",
+                  "second", "pullup_boost", "enb", "buffer1", "buffer2"],
+                 ["INP", "INM", "EN", "OUT", "IB", "VDD", "VSS"])
     return block
 
 
 if __name__ == "__main__":
     os.makedirs("build/gds", exist_ok=True)
-    for make in (latch,):
+    for make in (latch, comparator_high, comparator_low):
         block = make()
         library = gdstk.Library()
         library.add(block.cell)

@@ -168,7 +168,8 @@ def mos(cell, x0, y0, kind, w, l, gates, strips, bottom=()):
     for x in island.strip_x:
         for j in range(count):
             rect(cell, "licon", x - 0.085, first + j * 0.34, x + 0.085, first + j * 0.34 + 0.17)
-        rect(cell, "li", x - 0.085, first - 0.08, x + 0.085, first + count * 0.34 - 0.17 + 0.08)
+        rect(cell, "li", x - 0.085, min(first - 0.08, mfirst), x + 0.085,
+             max(first + count * 0.34 - 0.09, mfirst + mcount * 0.36 - 0.19))
         for j in range(mcount):
             rect(cell, "mcon", x - 0.085, mfirst + j * 0.36, x + 0.085, mfirst + j * 0.36 + 0.17)
         rect(cell, "met1", x - 0.13, y0 - 0.22, x + 0.13, y0 + w + 0.22)
@@ -183,6 +184,48 @@ def tap(cell, kind, x0, y0, x1, y1):
     rect(cell, "li", x0, y0, x1, y1)
     cuts(cell, "mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06, 0.17, 0.19)
     rect(cell, "met1", x0, y0, x1, y1)
+
+
+# passives
+
+HEAD = 2.08        # end of a poly resistor past its body, contact slots and their enclosure
+
+
+def resistor(cell, x, y, w, l):
+    """res_high_po unit with its bottom left corner of poly at (x, y), contacted up to met1."""
+    top = y + l + 2 * HEAD
+    rect(cell, "poly", x, y, x + w, top)
+    rect(cell, "polyres", x, y + HEAD, x + w, top - HEAD)
+    rect(cell, "npc", x - 0.095, y - 0.095, x + w + 0.095, top + 0.095)
+    rect(cell, "psdm", x - 0.24, y - 0.11, x + w + 0.24, top + 0.11)
+    rect(cell, "rpm", x - 0.24, y - 0.2, x + w + 0.24, top + 0.2)
+    slots = max(1, int((w - 0.16 + 0.52) // 0.71))
+    left = x + w / 2 - (slots * 0.71 - 0.52) / 2
+    for y0 in (y + 0.08, top - HEAD):
+        for i in range(slots):
+            rect(cell, "licon", left + i * 0.71, y0, left + i * 0.71 + 0.19, y0 + 2.0)
+    for y0, y1 in ((y, y + HEAD + 0.08), (top - HEAD - 0.08, top)):
+        rect(cell, "li", x, y0, x + w, y1)
+        cuts(cell, "mcon", x + 0.06, y0 + 0.06, x + w - 0.06, y1 - 0.06, 0.17, 0.19)
+    rect(cell, "met1", x + 0.05, y + 0.03, x + w - 0.05, y + HEAD + 0.055)
+    rect(cell, "met1", x + 0.05, top - HEAD - 0.055, x + w - 0.05, top - 0.03)
+    return (y + 1.05, top - 1.05)
+
+
+def mim(cell, x, y, size, step=4.0):
+    """cap_mim_m3_1 with capm from (x, y), the met3 bottom plate and met4 top plate over it.
+
+    The top plate takes a via3 every step um, which is plenty at audio frequencies.
+    """
+    rect(cell, "capm", x, y, x + size, y + size)
+    rect(cell, "met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
+    rect(cell, "met4", x + 0.1, y + 0.1, x + size - 0.1, y + size - 0.1)
+    count = max(1, int((size - 0.6) // step) + 1)
+    pitch = (size - 0.6 - 0.2) / max(count - 1, 1)
+    for i in range(count):
+        for j in range(count):
+            vx, vy = snap(x + 0.3 + i * pitch), snap(y + 0.3 + j * pitch)
+            rect(cell, "via3", vx, vy, vx + 0.2, vy + 0.2)
 
 
 # blocks: bands of devices on the left, one met3 trunk a net on the right
@@ -267,6 +310,75 @@ class Block:
                     rect(cell, "via1", bx - 0.075, y - 0.075, bx + 0.075, y + 0.075)
         self.top = top
         return drawn
+
+    def resistors(self, units, below, above, space=1.0):
+        """A row of res_high_po units, each (w, l, bottom net, top net); "dummy" units are strapped
+        and tied to VSS. Heads of a net in below or above reach its met2 line, the others are joined
+        to the neighbouring head of their net.
+        """
+        cell = self.cell
+        y0 = self.top + space + 0.8 + LINE * len(below)
+        height = max(u[1] for u in units) + 2 * HEAD
+        x = 0.0
+        heads = []
+        for w, l, bottom, top in units:
+            low, high = resistor(cell, x, y0, w, l)
+            if bottom == "dummy":
+                rect(cell, "met1", x + 0.05, low, x + w - 0.05, high)
+                bottom = top = "VSS"
+            heads.append((x, w, low, bottom, high, top))
+            x += w + 0.48
+        self.span = max(self.span, x - 0.48)
+        line_y = {}
+        for k, net in enumerate(below):
+            line_y[(net, -1)] = snap(y0 - 0.8 - LINE * k)
+            self.line(net, line_y[(net, -1)], -0.3, x)
+        for k, net in enumerate(above):
+            line_y[(net, 1)] = snap(y0 + height + 0.8 + LINE * k)
+            self.line(net, line_y[(net, 1)], -0.3, x)
+        for i, (hx, w, low, bottom, high, top) in enumerate(heads):
+            for side, y, net in ((-1, low, bottom), (1, high, top)):
+                neighbour = heads[i + 1] if i + 1 < len(heads) else None
+                if neighbour and (neighbour[3] if side < 0 else neighbour[5]) == net \
+                        and abs((neighbour[2] if side < 0 else neighbour[4]) - y) < 1e-6:
+                    rect(cell, "met1", hx + 0.3, y - 0.3, neighbour[0] + neighbour[1] - 0.3, y + 0.3)
+                if (net, side) in line_y:
+                    ly = line_y[(net, side)]
+                    cx = hx + w / 2
+                    rect(cell, "met1", cx - 0.16, min(y, ly) - 0.13, cx + 0.16, max(y, ly) + 0.13)
+                    rect(cell, "via1", cx - 0.075, ly - 0.075, cx + 0.075, ly + 0.075)
+        self.top = y0 + height + 0.8 + LINE * max(len(above) - 1, 0) + 0.15
+
+    def caps(self, caps, space=1.5, gap=3.0):
+        """A row of MIM capacitors, each (size, top net, bottom net); met3 strips take every
+        plate down or up to its met2 line.
+        """
+        cell = self.cell
+        bottoms = list(dict.fromkeys(c[2] for c in caps))
+        tops = list(dict.fromkeys(c[1] for c in caps))
+        y0 = self.top + space + LINE * len(bottoms) + 0.5
+        x = 0.0
+        height = max(c[0] for c in caps)
+        top_lines = [snap(y0 + height + 2.8 + LINE * k) for k in range(len(tops))]
+        bottom_lines = [snap(y0 - 0.8 - LINE * k) for k in range(len(bottoms))]
+        for size, top, bottom in caps:
+            mim(cell, x, y0, size)
+            ly = bottom_lines[bottoms.index(bottom)]
+            rect(cell, "met3", x + 1.0, ly - 0.25, x + 1.5, y0)
+            via(cell, x + 1.25, ly, "met2", "met3")
+            rect(cell, "met4", x + size - 2.0, y0 + size - 0.1, x + size - 1.0, y0 + size + 2.2)
+            rect(cell, "met3", x + size - 2.0, y0 + size + 1.5, x + size - 1.0, y0 + size + 2.2)
+            rect(cell, "via3", x + size - 1.6, y0 + size + 1.75, x + size - 1.4, y0 + size + 1.95)
+            ty = top_lines[tops.index(top)]
+            rect(cell, "met3", x + size - 1.75, y0 + size + 1.5, x + size - 1.25, ty + 0.25)
+            via(cell, x + size - 1.5, ty, "met2", "met3")
+            x += size + gap
+        self.span = max(self.span, x - gap)
+        for net, y in zip(bottoms, bottom_lines):
+            self.line(net, y, -0.3, x - gap + 0.3)
+        for net, y in zip(tops, top_lines):
+            self.line(net, y, -0.3, x - gap + 0.3)
+        self.top = top_lines[-1] + 0.15
 
     def taps(self, kind, net, space=0.6):
         """Tap strip across the block, drawn once the widest band is known."""
@@ -417,9 +529,99 @@ def comparator_low():
     return block
 
 
+# op-amp
+
+def pair_row(first):
+    """One row of the input pair: 30 fingers a side in drain-sharing couples, A and B alternating."""
+    gates, strips = ["dummy"], ["tail", "tail"]
+    for k in range(30):
+        net, drain = (("INM", "fold_inm"), ("INP", "fold_inp"))[(k + first) % 2]
+        gates += [net, net]
+        strips += [drain, "tail"]
+    return ("pfet_lvt", 25, 1.5, gates + ["dummy"], strips + ["tail"], ("INP",))
+
+
+def opamp():
+    block = Block("opamp")
+    vbnc_a = ["dummy", "vbnc", "vbnc", "vbnc", "dummy"]
+    block.taps("p", "VSS")
+    block.band([("nfet", 6, 8, ["dummy", "vbn", "vbn", "dummy"], ["vbn", "vbn", "VSS", "vbfp", "vbfp"], ())],
+               ["vbn", "VSS", "vbfp"])
+    block.taps("p", "VSS")
+    block.band([
+        ("nfet_lvt", 10, 4, vbnc_a, ["fold_inm", "fold_inm", "mirror", "fold_inm", "mirror", "mirror"], ()),
+        ("nfet_lvt", 10, 4, vbnc_a, ["drive_n", "drive_n", "fold_inp", "drive_n", "fold_inp", "fold_inp"], ()),
+        ("nfet_lvt", 10, 4, vbnc_a, ["fold_inp", "fold_inp", "drive_n", "fold_inp", "drive_n", "drive_n"], ()),
+        ("nfet_lvt", 10, 4, vbnc_a, ["mirror", "mirror", "fold_inm", "mirror", "fold_inm", "fold_inm"], ()),
+        ("nfet_lvt", 7.5, 4, ["dummy", "vbnc", "vbnc", "dummy"], ["replica", "replica", "vbnc", "replica", "replica"], ()),
+    ], ["fold_inm", "mirror", "fold_inp", "drive_n", "replica", "vbnc"])
+    block.taps("p", "VSS")
+    block.band([
+        ("nfet", 5, 0.5, ["vbfn"], ["vbfn", "stack_n"], ()),
+        ("nfet", 2.2, 1, ["stack_n"], ["stack_n", "VSS"], ()),
+        ("nfet", 10, 0.5, ["vbfn"], ["drive_p", "drive_n"], ()),
+        ("nfet", 7, 1, ["drive_n"] * 4, ["VSS", "OUT", "VSS", "OUT", "VSS"], ()),
+    ], ["vbfn", "stack_n", "drive_p", "drive_n", "OUT", "VSS"])
+    block.taps("p", "VSS")
+
+    # poly resistors, the sink chain alternating its heads
+    node = ["replica"] + [f"r{k}" for k in range(1, 17)] + ["VSS"]
+    sink = [(2, 53.5, node[k], node[k - 1]) if k % 2 else (2, 53.5, node[k - 1], node[k]) for k in range(1, 18)]
+    block.resistors([(2, 53.5, "dummy", "")] + sink + [(2, 53.5, "dummy", ""),
+                     (2, 53.5, "fold_inm", "VSS"), (2, 53.5, "fold_inp", "VSS"), (2, 53.5, "dummy", ""),
+                     (1, 44.94, "dummy", ""), (1, 44.94, "top_inm", "VDD"), (1, 44.94, "top_inp", "VDD"),
+                     (1, 44.94, "dummy", ""), (1, 20, "miller_p", "drive_p"), (1, 20, "miller_n", "drive_n"),
+                     (1, 20, "dummy", "")],
+                    ["fold_inm", "fold_inp", "top_inm", "top_inp", "miller_p", "miller_n", "VSS"],
+                    ["replica", "VDD", "drive_p", "drive_n", "VSS"])
+    block.caps([(30, "OUT", "miller_p"), (30, "OUT", "miller_n")])
+
+    well = block.top + 1.5
+    block.taps("n", "VDD", space=2.5)
+    block.band([
+        ("pfet_lvt", 10, 2, ["dummy"] + ["IB"] * 16 + ["dummy"],
+         ["VDD", "VDD", "tail", "VDD", "tail", "VDD", "tail", "VDD", "IB", "VDD", "tail", "VDD", "tail", "VDD", "tail",
+          "VDD", "tail", "VDD", "VDD"], ()),
+        ("pfet_lvt", 5, 2, ["dummy", "IB", "IB", "dummy"], ["vbn", "vbn", "VDD", "vbnc", "vbnc"], ()),
+        ("pfet_lvt", 5, 2, ["dummy", "IB", "dummy"], ["VDD", "VDD", "vbfn", "vbfn"], ()),
+    ], ["VDD", "tail", "IB", "vbn", "vbnc", "vbfn"])
+    block.taps("n", "VDD")
+    mirror_a = ["dummy", "mirror", "mirror", "dummy"]
+    block.band([
+        ("pfet_lvt", 10, 2, mirror_a, ["top_inm", "top_inm", "mirror", "top_inm", "top_inm"], ()),
+        ("pfet_lvt", 10, 2, mirror_a, ["top_inp", "top_inp", "drive_p", "top_inp", "top_inp"], ()),
+        ("pfet_lvt", 10, 2, mirror_a, ["top_inp", "top_inp", "drive_p", "top_inp", "top_inp"], ()),
+        ("pfet_lvt", 10, 2, mirror_a, ["top_inm", "top_inm", "mirror", "top_inm", "top_inm"], ()),
+    ], ["top_inm", "mirror", "top_inp", "drive_p"])
+    block.taps("n", "VDD")
+    block.band([
+        ("pfet_lvt", 1.65, 0.5, ["stack_p"], ["stack_p", "VDD"], ()),
+        ("pfet_lvt", 5, 0.5, ["vbfp"], ["vbfp", "stack_p"], ()),
+        ("pfet_lvt", 10, 0.5, ["vbfp"], ["drive_n", "drive_p"], ()),
+        ("pfet_lvt", 7, 0.5, ["drive_p"] * 3, ["VDD", "OUT", "VDD", "OUT"], ()),
+    ], ["stack_p", "vbfp", "drive_n", "drive_p", "OUT", "VDD"])
+    block.taps("n", "VDD")
+    block.top += 0.5
+    block.well(well)
+
+    # input pair in its own well, tied to the tail
+    well = block.top + 1.5
+    block.taps("n", "tail", space=2.0)
+    for row in range(4):
+        block.band([pair_row(row % 2)], ["tail", "fold_inm", "fold_inp"] * 4)
+        block.taps("n", "tail")
+    block.top += 0.5
+    block.well(well)
+    block.trunks(["VSS", "VDD", "IB", "INP", "INM", "OUT", "tail", "fold_inm", "fold_inp", "mirror", "drive_p",
+                  "drive_n", "top_inm", "top_inp", "vbn", "vbnc", "vbfn", "vbfp", "replica", "stack_n", "stack_p",
+                  "miller_p", "miller_n"],
+                 ["INP", "INM", "OUT", "IB", "VDD", "VSS"])
+    return block
+
+
 if __name__ == "__main__":
     os.makedirs("build/gds", exist_ok=True)
-    for make in (latch, comparator_high, comparator_low):
+    for make in (latch, comparator_high, comparator_low, opamp):
         block = make()
         library = gdstk.Library()
         library.add(block.cell)

@@ -3,7 +3,12 @@ xr a b sub sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 k unit, 230 ohm/um plus
 .ends window_r20k
 
 .subckt window_r100k a b sub
-xr a b sub sky130_fd_pr__res_high_po w=1.41 l=433.01 $ 100 k unit, same width as the 20 k unit
+* five 20 k units in series, so that every window resistor is drawn from one unit
+xr1 a r1 sub window_r20k
+xr2 r1 r2 sub window_r20k
+xr3 r2 r3 sub window_r20k
+xr4 r3 r4 sub window_r20k
+xr5 r4 b sub window_r20k
 .ends window_r100k
 
 .subckt window_gate a y sel selb vdd vss

@@ -8,7 +8,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13),
+    "polyres": (66, 13), "via4": (71, 44), "met5": (72, 20),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -243,12 +243,12 @@ class Block:
         self.pending = []
         self.wells = []
 
-    def line(self, net, y, x0, x1):
-        rect(self.cell, "met2", x0, y - 0.15, x1, y + 0.15)
-        self.lines.append((net, y, x0, x1))
+    def line(self, net, y, x0, x1, layer="met2", width=0.3):
+        rect(self.cell, layer, x0, y - width / 2, x1, y + width / 2)
+        self.lines.append((net, y, x0, x1, layer, width))
         self.right = max(self.right, x1)
 
-    def band(self, islands, buses, gap=0.8, x0=0.0, space=0.6):
+    def band(self, islands, buses, gap=0.8, x0=0.0, space=0.6, base=None):
         """A row of islands with shared met2 buses, bottom up, and gate lines.
 
         islands holds (kind, w, l, gates, strips, bottom) for each island.
@@ -261,7 +261,8 @@ class Block:
         # buses that do not fit over the narrowest island go below it, where no gate bar is
         extra = max(0.0, (len(buses) - 1) * LINE - (w_min + 0.12))
         assert not (extra and below), (buses, w_min)
-        y0 = self.top + space + (BAR_Y + LINE * (len(below) - 1) + 0.3 if below else 0.3 + extra)
+        base = self.top if base is None else base
+        y0 = base + space + (BAR_Y + LINE * (len(below) - 1) + 0.3 if below else 0.3 + extra)
         drawn = []
         x = x0
         for kind, w, l, gates, strips, bottom in islands:
@@ -311,7 +312,7 @@ class Block:
         self.top = top
         return drawn
 
-    def resistors(self, units, below, above, space=1.0):
+    def resistors(self, units, below, above, space=1.0, x0=0.0):
         """A row of res_high_po units, each (w, l, bottom net, top net); "dummy" units are strapped
         and tied to VSS. Heads of a net in below or above reach its met2 line, the others are joined
         to the neighbouring head of their net.
@@ -319,7 +320,7 @@ class Block:
         cell = self.cell
         y0 = self.top + space + 0.8 + LINE * len(below)
         height = max(u[1] for u in units) + 2 * HEAD
-        x = 0.0
+        x = x0
         heads = []
         for w, l, bottom, top in units:
             low, high = resistor(cell, x, y0, w, l)
@@ -332,16 +333,20 @@ class Block:
         line_y = {}
         for k, net in enumerate(below):
             line_y[(net, -1)] = snap(y0 - 0.8 - LINE * k)
-            self.line(net, line_y[(net, -1)], -0.3, x)
+            self.line(net, line_y[(net, -1)], x0 - 0.3, x)
         for k, net in enumerate(above):
             line_y[(net, 1)] = snap(y0 + height + 0.8 + LINE * k)
-            self.line(net, line_y[(net, 1)], -0.3, x)
+            self.line(net, line_y[(net, 1)], x0 - 0.3, x)
+        joined = set()
         for i, (hx, w, low, bottom, high, top) in enumerate(heads):
             for side, y, net in ((-1, low, bottom), (1, high, top)):
                 neighbour = heads[i + 1] if i + 1 < len(heads) else None
                 if neighbour and (neighbour[3] if side < 0 else neighbour[5]) == net \
-                        and abs((neighbour[2] if side < 0 else neighbour[4]) - y) < 1e-6:
+                        and abs((neighbour[2] if side < 0 else neighbour[4]) - y) < 0.05:
                     rect(cell, "met1", hx + 0.3, y - 0.3, neighbour[0] + neighbour[1] - 0.3, y + 0.3)
+                    joined.update({(i, side), (i + 1, side)})
+                else:
+                    assert (net, side) in line_y or (i, side) in joined, net
                 if (net, side) in line_y:
                     ly = line_y[(net, side)]
                     cx = hx + w / 2
@@ -350,18 +355,20 @@ class Block:
         self.top = y0 + height + 0.8 + LINE * max(len(above) - 1, 0) + 0.15
 
     def caps(self, caps, space=1.5, gap=3.0):
-        """A row of MIM capacitors, each (size, top net, bottom net); met3 strips take every
-        plate down or up to its met2 line.
+        """A row of MIM capacitors, each (size, top net, bottom net) and optionally its x; met3
+        strips take every plate down or up to its met2 line.
         """
         cell = self.cell
         bottoms = list(dict.fromkeys(c[2] for c in caps))
         tops = list(dict.fromkeys(c[1] for c in caps))
         y0 = self.top + space + LINE * len(bottoms) + 0.5
-        x = 0.0
         height = max(c[0] for c in caps)
         top_lines = [snap(y0 + height + 2.8 + LINE * k) for k in range(len(tops))]
         bottom_lines = [snap(y0 - 0.8 - LINE * k) for k in range(len(bottoms))]
-        for size, top, bottom in caps:
+        reach = {}
+        x = 0.0
+        for size, top, bottom, *place in caps:
+            x = place[0] if place else x
             mim(cell, x, y0, size)
             ly = bottom_lines[bottoms.index(bottom)]
             rect(cell, "met3", x + 1.0, ly - 0.25, x + 1.5, y0)
@@ -372,47 +379,53 @@ class Block:
             ty = top_lines[tops.index(top)]
             rect(cell, "met3", x + size - 1.75, y0 + size + 1.5, x + size - 1.25, ty + 0.25)
             via(cell, x + size - 1.5, ty, "met2", "met3")
+            for net, px in ((bottom, x + 1.25), (top, x + size - 1.5)):
+                low, high = reach.get(net, (px, px))
+                reach[net] = (min(low, px), max(high, px))
+            self.span = max(self.span, x + size)
             x += size + gap
-        self.span = max(self.span, x - gap)
-        for net, y in zip(bottoms, bottom_lines):
-            self.line(net, y, -0.3, x - gap + 0.3)
-        for net, y in zip(tops, top_lines):
-            self.line(net, y, -0.3, x - gap + 0.3)
+        for nets, ys in ((bottoms, bottom_lines), (tops, top_lines)):
+            for net, y in zip(nets, ys):
+                self.line(net, y, reach[net][0] - 0.5, reach[net][1] + 0.5)
         self.top = top_lines[-1] + 0.15
 
-    def taps(self, kind, net, space=0.6):
+    def taps(self, kind, net, space=0.6, x0=0.0, x1=None):
         """Tap strip across the block, drawn once the widest band is known."""
-        self.pending.append((kind, net, self.top + space))
+        self.pending.append((kind, net, self.top + space, x0, x1))
         self.top += space + 0.41
 
-    def well(self, bottom):
-        self.wells.append((bottom, self.top))
+    def well(self, bottom, x0=-0.5, x1=None):
+        self.wells.append((bottom, self.top, x0, x1))
 
-    def trunks(self, order, ports):
+    def trunks(self, order, ports, start=None):
         """Extends every line to its net's trunk; nets with one line and no port keep none."""
-        for kind, net, y0 in self.pending:
-            x1 = self.span
-            tap(self.cell, kind, 0, y0, x1, y0 + 0.41)
+        for kind, net, y0, x0, x1 in self.pending:
+            x1 = self.span if x1 is None else x1
+            tap(self.cell, kind, x0, y0, x1, y0 + 0.41)
             y = snap(y0 + 0.205)
             rect(self.cell, "met1", x1 - 0.3, y - 0.205, x1 + 0.5, y + 0.205)
             rect(self.cell, "via1", x1 + 0.1 - 0.075, y - 0.075, x1 + 0.1 + 0.075, y + 0.075)
             self.line(net, y, x1 - 0.2, x1 + 0.5)
-        for y0, y1 in self.wells:
-            rect(self.cell, "nwell", -0.5, y0, self.span + 0.5, y1)
+        for y0, y1, x0, x1 in self.wells:
+            rect(self.cell, "nwell", x0, y0, self.span + 0.5 if x1 is None else x1, y1)
         counts = {}
         for net, *_ in self.lines:
             counts[net] = counts.get(net, 0) + 1
         needed = [n for n in order if counts.get(n, 0) > 1 or n in ports]
         missing = [n for n in counts if (counts[n] > 1 or n in ports) and n not in needed]
         assert not missing, missing
-        start = self.right + 1.0
-        self.trunk_x = {net: start + i * TRUNK for i, net in enumerate(needed)}
+        start = self.right + 1.0 if start is None else start
+        self.trunk_x = {net: snap(start + i * TRUNK) for i, net in enumerate(needed)}
         bottom = -0.5
-        for net, y, x0, x1 in self.lines:
+        for net, y, x0, x1, layer, width in self.lines:
             if net in self.trunk_x:
                 tx = self.trunk_x[net]
-                rect(self.cell, "met2", x1 - 0.3, y - 0.15, tx + 0.185, y + 0.15)
-                rect(self.cell, "via2", tx - 0.1, y - 0.1, tx + 0.1, y + 0.1)
+                if tx > x1 - 0.3:
+                    rect(self.cell, layer, x1 - 0.3, y - width / 2, tx + 0.185, y + width / 2)
+                elif tx < x0 + 0.3:
+                    rect(self.cell, layer, tx - 0.185, y - width / 2, x0 + 0.3, y + width / 2)
+                cut = "via2" if layer == "met2" else "via3"
+                rect(self.cell, cut, tx - 0.1, y - 0.1, tx + 0.1, y + 0.1)
         for net, tx in self.trunk_x.items():
             rect(self.cell, "met3", tx - 0.2, bottom, tx + 0.2, self.top + 0.5)
             if net in ports:
@@ -619,9 +632,248 @@ def opamp():
     return block
 
 
+# window
+
+# unit counts of the window network, in 20 k units of 1.41 by 85.64 um; a negative count is parallel units
+UNIT_W, UNIT_L = 1.41, 85.64
+SIDE_RESISTORS = [
+    ("ri", "in", "sum", 2),
+    ("rf", "out", "sum", 4),
+    ("rt", "VTM", "sum", 1),
+    ("rz", "mid", "VSS", -2),
+    ("rx", "out", "xown", 20),
+    ("rxt", "xown", "VTM", 5),
+    ("ra", "vc", "u", 2),
+    ("rb", "xsel", "u", 16),
+]
+SHARED_RESISTORS = [
+    ("rv_top", "VDD", "VREF", 10),
+    ("rv_bottom", "VREF", "VSS", 10),
+    ("rtm", "VBAT", "NTM", 32),
+    ("rtg", "NTM", "VSS", 32),
+    ("rtf", "NTM", "VTM", 4),
+    ("rh_bat", "VBAT", "th5", 25),
+    ("rh_vdd", "VDD", "THH", 5),
+    ("rh_gnd", "THH", "th8", 5),
+    ("rl_vdd", "VDD", "THL", 55),
+    ("rl_gnd", "THL", "VSS", 11),
+]
+# threshold resistors that are no whole number of units, drawn in equal pieces of their length
+ODD_RESISTORS = [("th5", "THH", 215.90, 3), ("th8", "VSS", 95.28, 2), ("VTM", "THL", 297.32, 4)]
+CI_UNIT = 68.77
+SIDE_CAPS = [(6.92, "out", "xown"), (14.0, "xown", "VTM"), (22.21, "vc", "u"), (7.76, "xsel", "u")]
+SHARED_CAPS = [(70.56, "VREF", "VSS"), (44.57, "THH", "VSS"), (70.56, "NTM", "VTM"), (44.57, "THL", "VSS")]
+SIDES = {
+    "p": {"in": "INN", "out": "OUTP", "sum": "SP", "vc": "VCP", "u": "UP", "xown": "XP", "xother": "XM"},
+    "m": {"in": "INP", "out": "OUTM", "sum": "SM", "vc": "VCM", "u": "UM", "xown": "XM", "xother": "XP"},
+}
+OTHER = {"p": "m", "m": "p", "g": "g"}
+
+
+def side_net(net, side):
+    if side == "g" or net.isupper():
+        return net
+    return SIDES[side].get(net, f"{net}_{side}")
+
+
+def array_slots():
+    """Left half interleaves the sides unit by unit, the right half is its mirror with the sides
+    exchanged, and odd units sit in the middle, so that every resistor has its centroid there."""
+    left, middle = [], []
+    for name, a, b, count in SIDE_RESISTORS:
+        left += [(name, "p"), (name, "m")] * (abs(count) // 2)
+        middle += [(name, "p")] * (abs(count) % 2)
+    shared_middle = []
+    for name, a, b, count in SHARED_RESISTORS:
+        left += [(name, "g")] * (count // 2)
+        shared_middle += [(name, "g")] * (count % 2)
+    mirror = lambda slots: [(name, OTHER[side]) for name, side in reversed(slots)]
+    centre = middle + shared_middle + mirror(middle)
+    right = mirror(left)
+    dummies = [("dummy", "g")] * 2
+    regions = [0] * 2 + [0] * len(left) + [1] * len(centre) + [2] * len(right) + [2] * 2
+    return dummies + left + centre + right + dummies, regions
+
+
+def resistor_array(block, centre_x, space=1.0):
+    """The shared array of window units: heads joined on met2 tracks within a half, met2 lines
+    outside the array for the ends of each resistor and for the nodes that cross the middle."""
+    cell = block.cell
+    slots, regions = array_slots()
+    pitch = UNIT_W + 0.48
+    x0 = snap(centre_x - (len(slots) * pitch - 0.48) / 2)
+    table = {name: (a, b, count) for name, a, b, count in SIDE_RESISTORS + SHARED_RESISTORS}
+    positions = {}
+    for i, (name, side) in enumerate(slots):
+        positions.setdefault((name, side), []).append(i)
+
+    heads = {}          # slot, side of the head -> net
+    joins = []          # (slot, slot, head side, track)
+    for (name, side), places in positions.items():
+        if name == "dummy":
+            continue
+        a, b, count = table[name]
+        a, b = side_net(a, side), side_net(b, side)
+        if count < 0:
+            for i in places:
+                heads[(i, -1)], heads[(i, 1)] = a, b
+            continue
+        nodes = [a] + [f"{name}_{side}_{k}" for k in range(1, len(places))] + [b]
+        for j, i in enumerate(places):
+            heads[(i, -1 if j % 2 == 0 else 1)] = nodes[j]
+            heads[(i, 1 if j % 2 == 0 else -1)] = nodes[j + 1]
+        track = {"p": 0.6, "m": -0.6, "g": 0.0}[side]
+        for j in range(len(places) - 1):
+            i, k = places[j], places[j + 1]
+            if regions[i] == regions[k]:
+                joins.append((i, k, 1 if j % 2 == 0 else -1, track))
+                del heads[(i, 1 if j % 2 == 0 else -1)], heads[(k, 1 if j % 2 == 0 else -1)]
+    for i, (name, side) in enumerate(slots):
+        if name == "dummy":
+            heads[(i, -1)] = "VSS"
+
+    below = list(dict.fromkeys(net for (i, s), net in sorted(heads.items()) if s < 0))
+    above = list(dict.fromkeys(net for (i, s), net in sorted(heads.items()) if s > 0))
+    y0 = block.top + space + 0.8 + LINE * len(below)
+    height = UNIT_L + 2 * HEAD
+    head_y = {-1: y0 + 1.05, 1: y0 + height - 1.05}
+    centres = []
+    for i, (name, side) in enumerate(slots):
+        x = x0 + i * pitch
+        low, high = resistor(cell, x, y0, UNIT_W, UNIT_L)
+        if name == "dummy":
+            rect(cell, "met1", x + 0.05, low, x + UNIT_W - 0.05, high)
+        centres.append(x + UNIT_W / 2)
+    for i, k, side, track in joins:
+        y = head_y[side] + track
+        for j in (i, k):
+            rect(cell, "via1", centres[j] - 0.075, y - 0.075, centres[j] + 0.075, y + 0.075)
+        rect(cell, "met2", centres[i] - 0.16, y - 0.15, centres[k] + 0.16, y + 0.15)
+    line_y = {(net, -1): snap(y0 - 0.8 - LINE * k) for k, net in enumerate(below)}
+    line_y.update({(net, 1): snap(y0 + height + 0.8 + LINE * k) for k, net in enumerate(above)})
+    reach = {}
+    for (i, side), net in heads.items():
+        ly = line_y[(net, side)]
+        cx = centres[i]
+        rect(cell, "met1", cx - 0.16, min(ly, head_y[side]) - 0.13, cx + 0.16, max(ly, head_y[side]) + 0.13)
+        rect(cell, "via1", cx - 0.075, ly - 0.075, cx + 0.075, ly + 0.075)
+        low, high = reach.get((net, side), (cx, cx))
+        reach[(net, side)] = (min(low, cx), max(high, cx))
+    for (net, side), y in line_y.items():
+        block.line(net, y, reach[(net, side)][0] - 0.5, reach[(net, side)][1] + 0.5)
+    block.top = y0 + height + 0.8 + LINE * max(len(above) - 1, 0) + 0.15
+    return x0, x0 + len(slots) * pitch - 0.48
+
+
+def mim_array(block, centre_x, gap):
+    """Both integrators' capacitor halves in one array of four rows and eight columns, the right
+    half the mirror of the left with the sides exchanged. Bottom plates reach met2 lines under each
+    column through a tab below the plate, top plates reach met5 lines over it."""
+    cell = block.cell
+    size = CI_UNIT
+    pitch_x, pitch_y = size + 2.0, size + 3.4
+    bottoms = ["sum_p", "mid_p", "sum_m", "mid_m"]
+    tops = ["mid_p", "vc_p", "mid_m", "vc_m"]
+    under = [8.0, 24.0, 44.77, 60.77]
+    over = [13.0, 29.0, 39.77, 55.77]
+    y_base = block.top + 2.0
+    lines = {}
+    for column in range(8):
+        pair = column if column < 4 else 7 - column
+        flip = column >= 4
+        x = centre_x - gap / 2 - (4 - column) * pitch_x + 2.0 if column < 4 else centre_x + gap / 2 + (column - 4) * pitch_x
+        rows = ["A", "A'", "B", "B'"] if pair % 2 == 0 else ["B", "B'", "A", "A'"]
+        for row, kind in enumerate(rows):
+            side = "p" if (kind.endswith("'") == flip) else "m"
+            top, bottom = (f"mid_{side}", f"sum_{side}") if kind[0] == "A" else (f"vc_{side}", f"mid_{side}")
+            y = y_base + 1.4 + row * pitch_y
+            mim(cell, x, y, size, step=6.0)
+            rect(cell, "met3", x - 0.14, y - 1.4, x + size + 0.14, y)
+            ux = x + (size - under[bottoms.index(bottom)] if flip else under[bottoms.index(bottom)])
+            rect(cell, "via2", ux - 0.1, y - 0.87, ux + 0.1, y - 0.67)
+            lines.setdefault(("met2", bottom, ux), []).append(y - 0.77)
+            ox = x + (size - over[tops.index(top)] if flip else over[tops.index(top)])
+            rect(cell, "via4", ox - 0.4, y + size / 2 - 0.4, ox + 0.4, y + size / 2 + 0.4)
+            lines.setdefault(("met5", top, ox), []).append(y + size / 2)
+    array_top = y_base + 1.4 + 3 * pitch_y + size
+    bus_y = {net: snap(array_top + 2.5 + 1.5 * k) for k, net in enumerate(["sum_p", "mid_p", "vc_p", "vc_m", "mid_m", "sum_m"])}
+    reach = {}
+    for (layer, net, x), ys in lines.items():
+        top = bus_y[net]
+        if layer == "met2":
+            rect(cell, "met2", x - 0.15, min(ys) - 0.25, x + 0.15, top)
+            via(cell, x, top, "met2", "met4")
+        else:
+            rect(cell, "met5", x - 0.8, min(ys) - 0.8, x + 0.8, top + 0.8)
+            rect(cell, "via4", x - 0.4, top - 0.4, x + 0.4, top + 0.4)
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x), max(high, x))
+    for net, y in bus_y.items():
+        block.line(side_net(net.split("_")[0], net.split("_")[1]), y, reach[net][0] - 1.0, reach[net][1] + 1.0,
+                   layer="met4", width=1.2)
+    block.top = max(bus_y.values()) + 0.6
+    return centre_x - gap / 2 - 4 * pitch_x + 2.0, centre_x + gap / 2 + 4 * pitch_x - 2.0
+
+
+def window():
+    block = Block("window")
+    trunks = (["INN", "OUTP", "SP", "VCP", "UP", "xsel_p", "mid_p", "XM"]
+              + ["VDD", "VSS", "VBAT", "VREF", "NTM", "VTM", "THH", "THL", "th5", "th8", "SYNC_OFF", "SYNC_ON"]
+              + ["XP", "mid_m", "xsel_m", "UM", "VCM", "SM", "OUTM", "INP"])
+    gap = len(trunks) * TRUNK + 4.0
+    centre = snap(4 * (CI_UNIT + 2.0) + gap / 2)
+    mim_array(block, centre, gap)
+    left, right = resistor_array(block, centre)
+
+    # odd threshold pieces over the trunks
+    pieces = []
+    for a, b, length, count in ODD_RESISTORS:
+        nodes = [a] + [f"{a}_{b}_{k}" for k in range(1, count)] + [b]
+        for k in range(count):
+            l = snap(length / count) if k < count - 1 else snap(length - (count - 1) * snap(length / count))
+            pieces.append((UNIT_W, l, nodes[k], nodes[k + 1]) if k % 2 == 0 else (UNIT_W, l, nodes[k + 1], nodes[k]))
+    units = [(UNIT_W, 85.64, "dummy", "")] + pieces + [(UNIT_W, 85.64, "dummy", "")]
+    width = len(units) * (UNIT_W + 0.48) - 0.48
+    block.resistors(units, ["th5", "th8", "VTM", "THL", "VSS"], ["THH", "VSS"], x0=snap(centre - width / 2))
+
+    # small capacitors, each side's outside the shared ones
+    row = []
+    x = centre - gap / 2
+    for k, (size, top, bottom) in enumerate(SHARED_CAPS[:2] + SIDE_CAPS):
+        x -= size + 3.0
+        if k < 2:
+            pair = [(top, bottom), SHARED_CAPS[2 + k][1:]]
+        else:
+            pair = [(side_net(top, side), side_net(bottom, side)) for side in "pm"]
+        row.append((size, *pair[0], snap(x)))
+        row.append((size, *pair[1], snap(2 * centre - x - size)))
+    block.caps(row)
+
+    # coupling select gates and the inverter over the trunks
+    islands = [("nfet", 1, 0.15, ["SYNC_ON"], ["XM", "xsel_p"], ()), ("nfet", 1, 0.15, ["SYNC_OFF"], ["xsel_p", "XP"], ()),
+               ("nfet", 0.5, 0.15, ["SYNC_OFF"], ["SYNC_ON", "VSS"], ()),
+               ("nfet", 1, 0.15, ["SYNC_OFF"], ["XM", "xsel_m"], ()), ("nfet", 1, 0.15, ["SYNC_ON"], ["xsel_m", "XP"], ())]
+    x0 = snap(centre - 8.0)
+    block.taps("p", "VSS", space=1.5, x0=x0, x1=x0 + 16.0)
+    block.band(islands, ["XM", "xsel_p", "XP", "xsel_m", "SYNC_ON", "VSS"], x0=x0, gap=2.0)
+    block.taps("p", "VSS", x0=x0, x1=x0 + 16.0)
+    well = block.top + 1.0
+    block.taps("n", "VDD", space=1.4, x0=x0, x1=x0 + 16.0)
+    islands = [("pfet", 2, 0.15, ["SYNC_OFF"], ["XM", "xsel_p"], ()), ("pfet", 2, 0.15, ["SYNC_ON"], ["xsel_p", "XP"], ()),
+               ("pfet", 1, 0.15, ["SYNC_OFF"], ["SYNC_ON", "VDD"], ()),
+               ("pfet", 2, 0.15, ["SYNC_ON"], ["XM", "xsel_m"], ()), ("pfet", 2, 0.15, ["SYNC_OFF"], ["xsel_m", "XP"], ())]
+    block.band(islands, ["XM", "xsel_p", "XP", "xsel_m", "SYNC_ON", "VDD"], x0=x0, gap=2.0)
+    block.taps("n", "VDD", x0=x0, x1=x0 + 16.0)
+    block.top += 0.5
+    block.well(well, x0=x0 - 0.5, x1=x0 + 16.5)
+    block.trunks(trunks, ["INP", "INN", "OUTP", "OUTM", "VBAT", "VDD", "VSS", "SYNC_OFF", "SP", "VCP", "UP", "SM", "VCM",
+                          "UM", "THH", "THL", "VREF", "VTM", "NTM"], start=snap(centre - (len(trunks) - 1) * TRUNK / 2))
+    return block
+
+
 if __name__ == "__main__":
     os.makedirs("build/gds", exist_ok=True)
-    for make in (latch, comparator_high, comparator_low, opamp):
+    for make in (latch, comparator_high, comparator_low, opamp, window):
         block = make()
         library = gdstk.Library()
         library.add(block.cell)

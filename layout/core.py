@@ -430,7 +430,7 @@ class Block:
             rect(self.cell, "met3", tx - 0.2, bottom, tx + 0.2, self.top + 0.5)
             if net in ports:
                 label(self.cell, net, "met3", tx, self.top + 0.3)
-        self.width = start + len(needed) * TRUNK
+        self.ports = [n for n in needed if n in ports]
 
 
 # latch
@@ -822,8 +822,9 @@ def window():
               + ["XP", "mid_m", "xsel_m", "UM", "VCM", "SM", "OUTM", "INP"])
     gap = len(trunks) * TRUNK + 4.0
     centre = snap(4 * (CI_UNIT + 2.0) + gap / 2)
+    block.centre = centre
     mim_array(block, centre, gap)
-    left, right = resistor_array(block, centre)
+    resistor_array(block, centre)
 
     # odd threshold pieces over the trunks
     pieces = []
@@ -871,10 +872,96 @@ def window():
     return block
 
 
+# core
+
+INSTANCES = [  # block, mirrored, its ports and the core nets they meet, left to right
+    ("latch", False, {"S": "SETP", "R": "RESETP", "RST": "RST", "Q": "QP", "QB": "QBP"}),
+    ("comparator_low", False, {"INP": "THL", "INM": "UP", "EN": "QP", "OUT": "RESETP", "IB": "ICLP"}),
+    ("comparator_high", False, {"INP": "UP", "INM": "THH", "EN": "QBP", "OUT": "SETP", "IB": "ICHP"}),
+    ("opamp", False, {"INP": "VREF", "INM": "SP", "OUT": "VCP", "IB": "IOP"}),
+    ("opamp", False, {"INP": "VREF", "INM": "NTM", "OUT": "VTM", "IB": "IOT"}),
+    ("opamp", True, {"INP": "VREF", "INM": "SM", "OUT": "VCM", "IB": "IOM"}),
+    ("comparator_high", True, {"INP": "UM", "INM": "THH", "EN": "QBM", "OUT": "SETM", "IB": "ICHM"}),
+    ("comparator_low", True, {"INP": "THL", "INM": "UM", "EN": "QM", "OUT": "RESETM", "IB": "ICLM"}),
+    ("latch", True, {"S": "SETM", "R": "RESETM", "RST": "RST", "Q": "QM", "QB": "QBM"}),
+]
+# channel tracks from the window up; the two sides share a track, each on its own half
+TRACKS = [("VSS",), ("INN", "INP"), ("OUTP", "OUTM"), ("VBAT",), ("SYNC_OFF",), ("SP", "SM"), ("VCP", "VCM"),
+          ("VREF",), ("NTM",), ("VTM",), ("IOP", "IOM"), ("IOT",), ("UP", "UM"), ("THH",), ("THL",),
+          ("ICHP", "ICHM"), ("ICLP", "ICLM"), ("SETP", "SETM"), ("RESETP", "RESETM"), ("QP", "QM"),
+          ("QBP", "QBM"), ("RST",), ("VDD",)]
+CORE_PORTS = ["INP", "INN", "OUTP", "OUTM", "VBAT", "VDD", "VSS", "IOP", "IOM", "IOT", "ICHP", "ICLP", "ICHM",
+              "ICLM", "RST", "SYNC_OFF", "QP", "QM"]
+SUPPLY = 2.0
+
+
+def core(blocks):
+    """The window below, the blocks in one row above it and a channel of met4 tracks between."""
+    cell = gdstk.Cell("core")
+    window = blocks["window"]
+    cell.add(gdstk.Reference(window.cell))
+    centre = window.centre
+    track_y, y = {}, window.top + 1.5
+    for nets in TRACKS:
+        width = SUPPLY if nets[0] in ("VDD", "VSS") else 0.5
+        y += width / 2
+        for net in nets:
+            track_y[net] = snap(y)
+        y += width / 2 + 0.4
+    base = y + 2.0
+
+    drops = [(net, x, window.top + 0.5) for net, x in window.trunk_x.items() if net in window.ports]
+    row = [blocks[name] for name, *_ in INSTANCES]
+    sizes = [b.cell.bounding_box() for b in row]
+    widths = [(high[0] - low[0]) for low, high in sizes]
+    gap = 3.0
+    middle = len(row) // 2
+    left = centre - widths[middle] / 2
+    x = left - sum(widths[:middle]) - gap * middle
+    for (name, mirrored, nets), block, (low, high), width in zip(INSTANCES, row, sizes, widths):
+        if mirrored:
+            origin = (x + high[0], base - low[1])
+            cell.add(gdstk.Reference(block.cell, origin, rotation=math.pi, x_reflection=True))
+            place = lambda tx, o=origin: o[0] - tx
+        else:
+            origin = (x - low[0], base - low[1])
+            cell.add(gdstk.Reference(block.cell, origin))
+            place = lambda tx, o=origin: o[0] + tx
+        for port in block.ports:
+            drops.append((nets.get(port, port), place(block.trunk_x[port]), origin[1] - 0.5))
+        x += width + gap
+
+    reach = {}
+    for net, x, y in drops:
+        ty = track_y[net]
+        rect(cell, "met3", x - 0.2, min(y, ty), x + 0.2, max(y, ty))
+        via(cell, x, ty, "met3", "met4")
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x), max(high, x))
+    for net, (low, high) in reach.items():
+        width = SUPPLY if net in ("VDD", "VSS") else 0.5
+        rect(cell, "met4", low - 0.5, track_y[net] - width / 2, high + 0.5, track_y[net] + width / 2)
+        if net in CORE_PORTS:
+            label(cell, net, "met4", low, track_y[net])
+    missing = [net for net in CORE_PORTS if net not in reach]
+    assert not missing, missing
+    return cell
+
+
 if __name__ == "__main__":
     os.makedirs("build/gds", exist_ok=True)
-    for make in (latch, comparator_high, comparator_low, opamp, window):
+    makers = {"latch": latch, "comparator_high": comparator_high, "comparator_low": comparator_low, "opamp": opamp,
+              "window": window}
+    blocks = {}
+    for name, make in makers.items():
         block = make()
         library = gdstk.Library()
         library.add(block.cell)
-        library.write_gds(f"build/gds/{block.cell.name}.gds")
+        library.write_gds(f"build/gds/{name}.gds")
+
+        # the core takes the blocks without their port labels, which name other nets there
+        block.cell.remove(*block.cell.labels)
+        blocks[name] = block
+    library = gdstk.Library()
+    library.add(core(blocks), *[b.cell for b in blocks.values()])
+    library.write_gds("build/gds/core.gds")

@@ -353,6 +353,7 @@ class Block:
                     rect(cell, "met1", cx - 0.16, min(y, ly) - 0.13, cx + 0.16, max(y, ly) + 0.13)
                     rect(cell, "via1", cx - 0.075, ly - 0.075, cx + 0.075, ly + 0.075)
         self.top = y0 + height + 0.8 + LINE * max(len(above) - 1, 0) + 0.15
+        return x - 0.48, y0
 
     def caps(self, caps, space=1.5, gap=3.0):
         """A row of MIM capacitors, each (size, top net, bottom net) and optionally its x; met3
@@ -388,6 +389,7 @@ class Block:
             for net, y in zip(nets, ys):
                 self.line(net, y, reach[net][0] - 0.5, reach[net][1] + 0.5)
         self.top = top_lines[-1] + 0.15
+        return y0
 
     def taps(self, kind, net, space=0.6, x0=0.0, x1=None):
         """Tap strip across the block, drawn once the widest band is known."""
@@ -658,8 +660,10 @@ SHARED_RESISTORS = [
     ("rl_vdd", "VDD", "THL", 55),
     ("rl_gnd", "THL", "VSS", 11),
 ]
-# threshold resistors that are no whole number of units, drawn in equal pieces of their length
-ODD_RESISTORS = [("th5", "THH", 215.90, 3), ("th8", "VSS", 95.28, 2), ("VTM", "THL", 297.32, 4)]
+# threshold resistors that are no whole number of units, drawn in equal pieces of their length at the
+# ends of the array, the first two on the left
+ODD_RESISTORS = [("rh_odd", "th5", "THH", 215.90, 3), ("rh_gnd_odd", "th8", "VSS", 95.28, 2),
+                 ("rl_odd", "VTM", "THL", 297.32, 4)]
 CI_UNIT = 68.77
 SIDE_CAPS = [(6.92, "out", "xown"), (14.0, "xown", "VTM"), (22.21, "vc", "u"), (7.76, "xsel", "u")]
 SHARED_CAPS = [(70.56, "VREF", "VSS"), (44.57, "THH", "VSS"), (70.56, "NTM", "VTM"), (44.57, "THL", "VSS")]
@@ -690,9 +694,15 @@ def array_slots():
     mirror = lambda slots: [(name, OTHER[side]) for name, side in reversed(slots)]
     centre = middle + shared_middle + mirror(middle)
     right = mirror(left)
+    odd_left = [(name, "g") for name, a, b, length, count in ODD_RESISTORS[:2] for k in range(count)]
+    odd_right = [(name, "g") for name, a, b, length, count in ODD_RESISTORS[2:] for k in range(count)]
+    pad = len(odd_left) - len(odd_right)
+    odd_left = [("dummy", "g")] * max(-pad, 0) + odd_left
+    odd_right = odd_right + [("dummy", "g")] * max(pad, 0)
     dummies = [("dummy", "g")] * 2
-    regions = [0] * 2 + [0] * len(left) + [1] * len(centre) + [2] * len(right) + [2] * 2
-    return dummies + left + centre + right + dummies, regions
+    parts = [dummies + odd_left, left, centre, right, odd_right + dummies]
+    regions = [k for k, part in enumerate(parts) for slot in part]
+    return [slot for part in parts for slot in part], regions
 
 
 def resistor_array(block, centre_x, space=1.0):
@@ -703,6 +713,13 @@ def resistor_array(block, centre_x, space=1.0):
     pitch = UNIT_W + 0.48
     x0 = snap(centre_x - (len(slots) * pitch - 0.48) / 2)
     table = {name: (a, b, count) for name, a, b, count in SIDE_RESISTORS + SHARED_RESISTORS}
+    table.update({name: (a, b, count) for name, a, b, length, count in ODD_RESISTORS})
+    lengths = [UNIT_L] * len(slots)
+    for name, a, b, length, count in ODD_RESISTORS:
+        piece = snap(length / count)
+        places = [i for i, slot in enumerate(slots) if slot[0] == name]
+        for j, i in enumerate(places):
+            lengths[i] = piece if j < count - 1 else snap(length - (count - 1) * piece)
     positions = {}
     for i, (name, side) in enumerate(slots):
         positions.setdefault((name, side), []).append(i)
@@ -736,16 +753,16 @@ def resistor_array(block, centre_x, space=1.0):
     above = list(dict.fromkeys(net for (i, s), net in sorted(heads.items()) if s > 0))
     y0 = block.top + space + 0.8 + LINE * len(below)
     height = UNIT_L + 2 * HEAD
-    head_y = {-1: y0 + 1.05, 1: y0 + height - 1.05}
+    head_y = [{-1: y0 + 1.05, 1: y0 + l + 2 * HEAD - 1.05} for l in lengths]
     centres = []
     for i, (name, side) in enumerate(slots):
         x = x0 + i * pitch
-        low, high = resistor(cell, x, y0, UNIT_W, UNIT_L)
+        low, high = resistor(cell, x, y0, UNIT_W, lengths[i])
         if name == "dummy":
             rect(cell, "met1", x + 0.05, low, x + UNIT_W - 0.05, high)
         centres.append(x + UNIT_W / 2)
     for i, k, side, track in joins:
-        y = head_y[side] + track
+        y = head_y[i][side] + track
         for j in (i, k):
             rect(cell, "via1", centres[j] - 0.075, y - 0.075, centres[j] + 0.075, y + 0.075)
         rect(cell, "met2", centres[i] - 0.16, y - 0.15, centres[k] + 0.16, y + 0.15)
@@ -755,7 +772,7 @@ def resistor_array(block, centre_x, space=1.0):
     for (i, side), net in heads.items():
         ly = line_y[(net, side)]
         cx = centres[i]
-        rect(cell, "met1", cx - 0.16, min(ly, head_y[side]) - 0.13, cx + 0.16, max(ly, head_y[side]) + 0.13)
+        rect(cell, "met1", cx - 0.16, min(ly, head_y[i][side]) - 0.13, cx + 0.16, max(ly, head_y[i][side]) + 0.13)
         rect(cell, "via1", cx - 0.075, ly - 0.075, cx + 0.075, ly + 0.075)
         low, high = reach.get((net, side), (cx, cx))
         reach[(net, side)] = (min(low, cx), max(high, cx))
@@ -826,17 +843,6 @@ def window():
     mim_array(block, centre, gap)
     resistor_array(block, centre)
 
-    # odd threshold pieces over the trunks
-    pieces = []
-    for a, b, length, count in ODD_RESISTORS:
-        nodes = [a] + [f"{a}_{b}_{k}" for k in range(1, count)] + [b]
-        for k in range(count):
-            l = snap(length / count) if k < count - 1 else snap(length - (count - 1) * snap(length / count))
-            pieces.append((UNIT_W, l, nodes[k], nodes[k + 1]) if k % 2 == 0 else (UNIT_W, l, nodes[k + 1], nodes[k]))
-    units = [(UNIT_W, 85.64, "dummy", "")] + pieces + [(UNIT_W, 85.64, "dummy", "")]
-    width = len(units) * (UNIT_W + 0.48) - 0.48
-    block.resistors(units, ["th5", "th8", "VTM", "THL", "VSS"], ["THH", "VSS"], x0=snap(centre - width / 2))
-
     # small capacitors, each side's outside the shared ones
     row = []
     x = centre - gap / 2
@@ -848,9 +854,10 @@ def window():
             pair = [(side_net(top, side), side_net(bottom, side)) for side in "pm"]
         row.append((size, *pair[0], snap(x)))
         row.append((size, *pair[1], snap(2 * centre - x - size)))
-    block.caps(row)
+    plates = block.caps(row)
 
-    # coupling select gates and the inverter over the trunks
+    # coupling select gates and the inverter over the trunks, between the shared capacitors
+    top, block.top = block.top, plates
     islands = [("nfet", 1, 0.15, ["SYNC_ON"], ["XM", "xsel_p"], ()), ("nfet", 1, 0.15, ["SYNC_OFF"], ["xsel_p", "XP"], ()),
                ("nfet", 0.5, 0.15, ["SYNC_OFF"], ["SYNC_ON", "VSS"], ()),
                ("nfet", 1, 0.15, ["SYNC_OFF"], ["XM", "xsel_m"], ()), ("nfet", 1, 0.15, ["SYNC_ON"], ["xsel_m", "XP"], ())]
@@ -867,6 +874,8 @@ def window():
     block.taps("n", "VDD", x0=x0, x1=x0 + 16.0)
     block.top += 0.5
     block.well(well, x0=x0 - 0.5, x1=x0 + 16.5)
+    assert block.top < top - 4.0
+    block.top = top
     block.trunks(trunks, ["INP", "INN", "OUTP", "OUTM", "VBAT", "VDD", "VSS", "SYNC_OFF", "SP", "VCP", "UP", "SM", "VCM",
                           "UM", "THH", "THL", "VREF", "VTM", "NTM"], start=snap(centre - (len(trunks) - 1) * TRUNK / 2))
     return block

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_mode_cosim.so
 CORNER ?= tt
 
-.PHONY: all setup cosim tables idle test blocks crossover layout lint clean
+.PHONY: all setup cosim tables idle test blocks crossover layout picture lint clean
 
 all: cosim
 
@@ -44,6 +44,10 @@ crossover: setup
 
 layout: setup
 	$(PYTHON) layout/core.py
+
+# doc/core_layout.png is committed; this target remakes it from the drawn core
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=760 -rd height=1000
 
 lint:
 	verilator --lint-only -Wall -sv --top-module test_mode_cosim rtl/test_mode_cosim.sv rtl/test_mode.sv

@@ -44,8 +44,8 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space):
             rect(cell, layer, x, y, x + size, y + size)
 
 
-# via stacks: cut size and space, and the half sizes of the pads below and above one cut
-CUT = {"mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
+# via stacks: cut sizes, and the half sizes of the pads below and above a cut
+CUT = {"mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
 PAD = {
     "mcon": ((0.085, 0.165), (0.145, 0.145)),
     "via1": ((0.16, 0.13), (0.16, 0.13)),
@@ -55,28 +55,14 @@ PAD = {
 STACK = ["li", "met1", "met2", "met3", "met4"]
 
 
-def via(cell, x, y, bottom, top, nx=1, ny=1):
-    """Cuts from layer bottom up to layer top, nx by ny of each, centred on (x, y)."""
+def via(cell, x, y, bottom, top):
+    """One cut a level from layer bottom up to layer top, centred on (x, y)."""
     for level in range(STACK.index(bottom), STACK.index(top)):
         cut = ("mcon", "via1", "via2", "via3")[level]
-        size, space = CUT[cut]
-        half_x = (nx * size + (nx - 1) * space) / 2
-        half_y = (ny * size + (ny - 1) * space) / 2
+        half = CUT[cut] / 2
         for layer, (px, py) in zip(STACK[level:level + 2], PAD[cut]):
-            grow_x, grow_y = px - size / 2, py - size / 2
-            rect(cell, layer, x - half_x - grow_x, y - half_y - grow_y, x + half_x + grow_x, y + half_y + grow_y)
-        cuts(cell, cut, x - half_x, y - half_y, x + half_x, y + half_y, size, space)
-
-
-WIDTH = {"li": 0.17, "met1": 0.26, "met2": 0.3, "met3": 0.4, "met4": 0.4}
-
-
-def wire(cell, layer, points, width=None):
-    """Manhattan path on one layer, square ends reaching half a width past each point."""
-    width = width or WIDTH[layer]
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        rect(cell, layer, min(x0, x1) - width / 2, min(y0, y1) - width / 2,
-             max(x0, x1) + width / 2, max(y0, y1) + width / 2)
+            rect(cell, layer, x - px, y - py, x + px, y + py)
+        rect(cell, cut, x - half, y - half, x + half, y + half)
 
 
 # transistors
@@ -236,7 +222,7 @@ TRUNK = 0.8
 class Block:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.lines = []        # (net, y, x_start, x_end) of every met2 line
+        self.lines = []        # net, y, x from and to, layer and width of every line
         self.top = 0.0
         self.right = 0.0
         self.span = 0.0
@@ -294,9 +280,9 @@ class Block:
                     levels[side].append(net)
         top = y0 + w_max + 0.77
         for side in (1, -1):
-            base = y0 + w_max + BAR_Y if side > 0 else y0 - BAR_Y
+            first = y0 + w_max + BAR_Y if side > 0 else y0 - BAR_Y
             for k, net in enumerate(levels[side]):
-                y = snap(base + side * k * LINE)
+                y = snap(first + side * k * LINE)
                 self.line(net, y, x0 - 0.3, x1 + 0.3)
                 if side > 0:
                     top = max(top, y + 0.15)
@@ -304,7 +290,7 @@ class Block:
                 for net, side_, run in island.bars:
                     if side_ != side:
                         continue
-                    y = snap(base + side * levels[side].index(net) * LINE)
+                    y = snap(first + side * levels[side].index(net) * LINE)
                     bar_y = island.y0 + island.w + BAR_Y if side > 0 else island.y0 - BAR_Y
                     bx = (island.gate_x[run[0]] + island.gate_x[run[-1]] + island.l) / 2
                     rect(cell, "met1", bx - 0.16, min(y, bar_y) - 0.13, bx + 0.16, max(y, bar_y) + 0.13)
@@ -353,7 +339,6 @@ class Block:
                     rect(cell, "met1", cx - 0.16, min(y, ly) - 0.13, cx + 0.16, max(y, ly) + 0.13)
                     rect(cell, "via1", cx - 0.075, ly - 0.075, cx + 0.075, ly + 0.075)
         self.top = y0 + height + 0.8 + LINE * max(len(above) - 1, 0) + 0.15
-        return x - 0.48, y0
 
     def caps(self, caps, space=1.5, gap=3.0):
         """A row of MIM capacitors, each (size, top net, bottom net) and optionally its x; met3
@@ -547,7 +532,10 @@ def comparator_low():
 # op-amp
 
 def pair_row(first):
-    """One row of the input pair: 30 fingers a side in drain-sharing couples, A and B alternating."""
+    """One row of the input pair: 30 fingers a side in drain-sharing couples, the sides alternating.
+
+    Fingers of 25 um, half the schematic's, keep the middle of each row within 15 um of a well tap.
+    """
     gates, strips = ["dummy"], ["tail", "tail"]
     for k in range(30):
         net, drain = (("INM", "fold_inm"), ("INP", "fold_inp"))[(k + first) % 2]
@@ -779,7 +767,6 @@ def resistor_array(block, centre_x, space=1.0):
     for (net, side), y in line_y.items():
         block.line(net, y, reach[(net, side)][0] - 0.5, reach[(net, side)][1] + 0.5)
     block.top = y0 + height + 0.8 + LINE * max(len(above) - 1, 0) + 0.15
-    return x0, x0 + len(slots) * pitch - 0.48
 
 
 def mim_array(block, centre_x, gap):
@@ -793,6 +780,7 @@ def mim_array(block, centre_x, gap):
     tops = ["mid_p", "vc_p", "mid_m", "vc_m"]
     under = [8.0, 24.0, 44.77, 60.77]
     over = [13.0, 29.0, 39.77, 55.77]
+    swap = lambda net: net[:-1] + OTHER[net[-1]]
     y_base = block.top + 2.0
     lines = {}
     for column in range(8):
@@ -806,10 +794,10 @@ def mim_array(block, centre_x, gap):
             y = y_base + 1.4 + row * pitch_y
             mim(cell, x, y, size, step=6.0)
             rect(cell, "met3", x - 0.14, y - 1.4, x + size + 0.14, y)
-            ux = x + (size - under[bottoms.index(bottom)] if flip else under[bottoms.index(bottom)])
+            ux = x + (size - under[bottoms.index(swap(bottom))] if flip else under[bottoms.index(bottom)])
             rect(cell, "via2", ux - 0.1, y - 0.87, ux + 0.1, y - 0.67)
             lines.setdefault(("met2", bottom, ux), []).append(y - 0.77)
-            ox = x + (size - over[tops.index(top)] if flip else over[tops.index(top)])
+            ox = x + (size - over[tops.index(swap(top))] if flip else over[tops.index(top)])
             rect(cell, "via4", ox - 0.4, y + size / 2 - 0.4, ox + 0.4, y + size / 2 + 0.4)
             lines.setdefault(("met5", top, ox), []).append(y + size / 2)
     array_top = y_base + 1.4 + 3 * pitch_y + size
@@ -829,7 +817,6 @@ def mim_array(block, centre_x, gap):
         block.line(side_net(net.split("_")[0], net.split("_")[1]), y, reach[net][0] - 1.0, reach[net][1] + 1.0,
                    layer="met4", width=1.2)
     block.top = max(bus_y.values()) + 0.6
-    return centre_x - gap / 2 - 4 * pitch_x + 2.0, centre_x + gap / 2 + 4 * pitch_x - 2.0
 
 
 def window():

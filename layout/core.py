@@ -652,7 +652,9 @@ SHARED_RESISTORS = [
 # ends of the array, the first two on the left
 ODD_RESISTORS = [("rh_odd", "th5", "THH", 215.90, 3), ("rh_gnd_odd", "th8", "VSS", 95.28, 2),
                  ("rl_odd", "VTM", "THL", 297.32, 4)]
+# integrator capacitor halves of each side: top plate, bottom plate and units of CI_UNIT um
 CI_UNIT = 68.77
+CI_HALVES = [("mid", "sum", 8), ("vc", "mid", 8)]
 SIDE_CAPS = [(6.92, "out", "xown"), (14.0, "xown", "VTM"), (22.21, "vc", "u"), (7.76, "xsel", "u")]
 SHARED_CAPS = [(70.56, "VREF", "VSS"), (44.57, "THH", "VSS"), (70.56, "NTM", "VTM"), (44.57, "THL", "VSS")]
 SIDES = {
@@ -769,28 +771,42 @@ def resistor_array(block, centre_x, space=1.0):
     block.top = y0 + height + 0.8 + LINE * max(len(above) - 1, 0) + 0.15
 
 
+def ci_columns():
+    """Halves of the left columns, top row first: each holds one unit of a half for each side."""
+    pairs = []
+    for half, (top, bottom, units) in enumerate(CI_HALVES):
+        assert units % 2 == 0
+        pairs += [(k + 0.5) / (units // 2) for k in range(units // 2)]
+    order = sorted(range(len(pairs)), key=lambda k: pairs[k])
+    kinds = [0 if k < CI_HALVES[0][2] // 2 else 1 for k in order]
+    assert len(kinds) % 2 == 0
+    return [kinds[c:c + 2] if c // 2 % 2 == 0 else kinds[c:c + 2][::-1] for c in range(0, len(kinds), 2)]
+
+
 def mim_array(block, centre_x, gap):
-    """Both integrators' capacitor halves in one array of four rows and eight columns, the right
-    half the mirror of the left with the sides exchanged. Bottom plates reach met2 lines under each
-    column through a tab below the plate, top plates reach met5 lines over it."""
+    """Both integrators' capacitor halves in one array of four rows, the right half the mirror of the
+    left with the sides exchanged, each column holding a unit of each side in every half it carries.
+    Bottom plates reach met2 lines under each column through a tab below the plate, top plates reach
+    met5 lines over it."""
     cell = block.cell
     size = CI_UNIT
     pitch_x, pitch_y = size + 2.0, size + 3.4
-    bottoms = ["sum_p", "mid_p", "sum_m", "mid_m"]
-    tops = ["mid_p", "vc_p", "mid_m", "vc_m"]
-    under = [8.0, 24.0, 44.77, 60.77]
-    over = [13.0, 29.0, 39.77, 55.77]
+    bottoms = [f"{h[1]}_{side}" for side in "pm" for h in CI_HALVES]
+    tops = [f"{h[0]}_{side}" for side in "pm" for h in CI_HALVES]
+    under = [8.0, 24.0, size - 24.0, size - 8.0]
+    over = [13.0, 29.0, size - 29.0, size - 13.0]
     swap = lambda net: net[:-1] + OTHER[net[-1]]
     y_base = block.top + 2.0
     lines = {}
-    for column in range(8):
-        pair = column if column < 4 else 7 - column
-        flip = column >= 4
-        x = centre_x - gap / 2 - (4 - column) * pitch_x + 2.0 if column < 4 else centre_x + gap / 2 + (column - 4) * pitch_x
-        rows = ["A", "A'", "B", "B'"] if pair % 2 == 0 else ["B", "B'", "A", "A'"]
-        for row, kind in enumerate(rows):
-            side = "p" if (kind.endswith("'") == flip) else "m"
-            top, bottom = (f"mid_{side}", f"sum_{side}") if kind[0] == "A" else (f"vc_{side}", f"mid_{side}")
+    left = ci_columns()
+    count = len(left)
+    for column in range(2 * count):
+        flip = column >= count
+        halves = left[column] if not flip else left[2 * count - 1 - column]
+        x = centre_x - gap / 2 - (count - column) * pitch_x + 2.0 if not flip else centre_x + gap / 2 + (column - count) * pitch_x
+        for row in range(4):
+            side = "p" if (row % 2 == 0) != flip else "m"
+            top, bottom = (f"{net}_{side}" for net in CI_HALVES[halves[row // 2]][:2])
             y = y_base + 1.4 + row * pitch_y
             mim(cell, x, y, size, step=6.0)
             rect(cell, "met3", x - 0.14, y - 1.4, x + size + 0.14, y)
@@ -801,7 +817,8 @@ def mim_array(block, centre_x, gap):
             rect(cell, "via4", ox - 0.4, y + size / 2 - 0.4, ox + 0.4, y + size / 2 + 0.4)
             lines.setdefault(("met5", top, ox), []).append(y + size / 2)
     array_top = y_base + 1.4 + 3 * pitch_y + size
-    bus_y = {net: snap(array_top + 2.5 + 1.5 * k) for k, net in enumerate(["sum_p", "mid_p", "vc_p", "vc_m", "mid_m", "sum_m"])}
+    buses = list(dict.fromkeys(bottoms[:2] + tops[:2])) + list(dict.fromkeys(tops[3:1:-1] + bottoms[3:1:-1]))
+    bus_y = {net: snap(array_top + 2.5 + 1.5 * k) for k, net in enumerate(buses)}
     reach = {}
     for (layer, net, x), ys in lines.items():
         top = bus_y[net]
@@ -825,7 +842,7 @@ def window():
               + ["VDD", "VSS", "VBAT", "VREF", "NTM", "VTM", "THH", "THL", "th5", "th8", "SYNC_OFF", "SYNC_ON"]
               + ["XP", "mid_m", "xsel_m", "UM", "VCM", "SM", "OUTM", "INP"])
     gap = len(trunks) * TRUNK + 4.0
-    centre = snap(4 * (CI_UNIT + 2.0) + gap / 2)
+    centre = snap(len(ci_columns()) * (CI_UNIT + 2.0) + gap / 2)
     block.centre = centre
     mim_array(block, centre, gap)
     resistor_array(block, centre)

@@ -82,7 +82,8 @@ Other targets: `make cosim` builds the test-mode logic for ngspice's d_cosim wit
 `make tables` writes the gm/ID and delay tables that the cells were sized from, `make crossover`
 runs the behavioural study of the coupled loops, and `make blocks` runs each block bench at the
 typical corner. A single bench at one corner runs with
-`signoff sim signoff/samtern.toml BENCH --corner tt`.
+`signoff sim signoff/samtern.toml BENCH --corner tt`. `make layout` draws the modulator core and
+its blocks into build/gds/, and `make picture` remakes doc/core_layout.png from the drawn core.
 
 ## Layout of the project
 
@@ -94,6 +95,7 @@ typical corner. A single bench at one corner runs with
 | rtl/ | the test-mode logic and its d_cosim wrapper |
 | model/ | the behavioural model of the coupled loops |
 | tools/ | the gm/ID and delay table generator |
+| layout/ | the gdstk script that draws the modulator core, and the script of its picture |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design review, design notes |
 | tests/ | pytest tests, tests/faults/ the planted faults |

@@ -958,6 +958,9 @@ def core(blocks):
             label(cell, net, "met4", low, track_y[net])
     missing = [net for net in CORE_PORTS if net not in reach]
     assert not missing, missing
+    for nets in TRACKS:
+        if len(nets) == 2 and all(net in reach for net in nets):
+            assert reach[nets[0]][1] + 2.0 < reach[nets[1]][0], nets
     return cell
 
 

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_mode_cosim.so
 CORNER ?= tt
 
-.PHONY: all setup cosim tables idle test blocks crossover crossings montecarlo idlenoise lint clean
+.PHONY: all setup cosim tables idle test blocks crossover crossings montecarlo idlenoise layout picture lint clean
 
 all: cosim
 
@@ -41,6 +41,13 @@ blocks: setup
 
 crossover: setup
 	$(PYTHON) model/behavioural.py crossover
+
+layout: setup
+	$(PYTHON) layout/core.py
+
+# doc/core_layout.png is committed; this target remakes it from the drawn core
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=760 -rd height=1000
 
 # records made outside CI, each left in build/records/NAME/spec
 SWEEPS := signoff/records/sweeps.toml

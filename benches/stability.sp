@@ -1,5 +1,11 @@
 samtern op-amp loops with their real loads, tian probe at each op-amp output
 
+.include ../cells/window.spice
+.include ../cells/opamp.spice
+.include ../cells/comparator_high.spice
+.include ../cells/comparator_low.spice
+.include ../cells/bias.spice
+
 * supplies, bias current and static pins
 vdd vdd 0 {vdd}
 vbat_source vbat_s 0 {vbat}

@@ -1,3 +1,9 @@
+.include window.spice
+.include opamp.spice
+.include comparator_high.spice
+.include comparator_low.spice
+.include latch.spice
+
 .subckt core INP INN OUTP OUTM VBAT VDD VSS IOP IOM IOT ICHP ICLP ICHM ICLM RST SYNC_OFF QP QM
 xwindow INP INN OUTP OUTM VBAT VDD VSS SYNC_OFF SP VCP UP SM VCM UM THH THL VREF VTM NTM window
 

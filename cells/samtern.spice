@@ -1,4 +1,9 @@
 .include core.spice
+.include bias.spice
+.include supervisor.spice
+.include driver.spice
+.include bridge.spice
+.include sense.spice
 
 .subckt samtern INP INN OUTP OUTM VBAT PGND VDD VSS IBIAS SENSE SYNC_OFF
 xcore INP INN OUTP OUTM VBAT VDD VSS IOP IOM IOT ICHP ICLP ICHM ICLM RST SYNC_OFF QP QM core

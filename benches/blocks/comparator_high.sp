@@ -1,5 +1,8 @@
 comparator_high block bench
 
+.include ../../cells/comparator_high.spice
+.include ../../cells/latch.spice
+
 .param cm=1.24
 .param slope={0.15e6*vbat}
 .param window={0.2*vbat/1.1}

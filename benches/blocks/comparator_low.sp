@@ -1,5 +1,8 @@
 comparator_low block bench
 
+.include ../../cells/comparator_low.spice
+.include ../../cells/latch.spice
+
 .param cm=0.56
 .param slope={0.15e6*vbat}
 .param window={0.2*vbat/1.1}

@@ -1,5 +1,8 @@
 comparator input offsets, enabled and swept at dc
 
+.include ../../cells/comparator_high.spice
+.include ../../cells/comparator_low.spice
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 

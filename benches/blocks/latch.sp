@@ -1,5 +1,7 @@
 latch block bench
 
+.include ../../cells/latch.spice
+
 .param tedge=100p
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,7 @@
 opamp integrator loop gain, tian probe at the output
 
+.include ../../cells/opamp.spice
+
 * supplies and bias
 vdd vdd 0 {vdd}
 vss vss 0 0

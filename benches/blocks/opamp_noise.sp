@@ -1,5 +1,7 @@
 opamp input-referred noise, unity-gain follower
 
+.include ../../cells/opamp.spice
+
 * supplies and bias
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,5 +1,7 @@
 window network, thresholds and coupling factor at DC
 
+.include ../../cells/window.spice
+
 .param vref_ideal={vdd/2}
 .param vtm_ideal={1.25*vdd/2-vbat/8}
 

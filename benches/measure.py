@@ -16,6 +16,7 @@ import numpy as np
 WINDOW_TICKS = 128
 IDLE_FIGURES = ("frequency_khz", "skew_deg", "battery_ma", "ripple_ma", "offset_mv")
 TICK = 1e-6
+HEADROOM = 0.25
 
 
 class BadRecord(Exception):
@@ -113,6 +114,69 @@ def idle_figures(record, vbat, periods=10):
         "ripple_ma": ac_rms(time, record["i(lspeaker)"], start, stop) * 1e3,
         "offset_mv": average(time, outp - outm, start, stop) * 1e3,
     }
+
+
+def column(record, name):
+    if name not in record:
+        raise BadRecord(f"the record has no {name}")
+    return record[name]
+
+
+def overload_figures(record, vbat, vdd, periods=3, headroom=HEADROOM):
+    """Least margin of either integrator output to the op-amp's linear range over the last periods, and the frequency."""
+    time = record["time"]
+    rises = crossings(time, column(record, "v(outp)"), vbat / 2, 0.2 * vbat)
+    if len(rises) < periods + 1:
+        return {"margin_mv": math.nan, "frequency_khz": math.nan}
+    start, stop = last_periods(rises, periods)
+    inside = (time >= start) & (time <= stop)
+    margin = math.inf
+    for name in ("v(xdut.xcore.vcp)", "v(xdut.xcore.vcm)"):
+        vc = column(record, name)[inside]
+        margin = min(margin, float(np.min(vc)) - headroom, vdd - headroom - float(np.max(vc)))
+    return {"margin_mv": margin * 1e3, "frequency_khz": periods / (stop - start) / 1e3}
+
+
+def release_time(time, differential):
+    """End of the last excursion of the input beyond half its largest value."""
+    level = 0.5 * float(np.max(np.abs(differential)))
+    if level <= 0:
+        raise BadRecord("the input never leaves idle")
+    beyond = np.flatnonzero(np.abs(differential) > level)
+    if beyond[-1] + 1 >= len(time):
+        raise BadRecord("the input never returns to idle")
+    return float(time[beyond[-1] + 1])
+
+
+def recovery_figures(record, vbat, periods=3, limit_deg=10.0, tolerance=0.05, reference=10):
+    """Time from the input's return to idle until both outputs switch in phase at the idle frequency again.
+
+    The idle period is that of the record's last periods, which must themselves be in phase, and
+    each of the first periods counted must lie within the tolerance of it.
+    """
+    time = record["time"]
+    released = release_time(time, column(record, "v(inp_s)") - column(record, "v(inn_s)"))
+    hysteresis = 0.2 * vbat
+    rises_p = crossings(time, column(record, "v(outp)"), vbat / 2, hysteresis)
+    rises_m = crossings(time, column(record, "v(outm)"), vbat / 2, hysteresis)
+    rises_p = rises_p[rises_p >= released]
+    if len(rises_p) < reference + 1 or len(rises_m) == 0:
+        return {"recovery_us": math.nan, "frequency_khz": math.nan}
+    start, stop = last_periods(rises_p, reference)
+    idle_period = (stop - start) / reference
+
+    def settled(span):
+        steady = np.all(np.abs(np.diff(span) / idle_period - 1) <= tolerance)
+        return steady and skew_degrees(rises_p, rises_m, span[0], span[-1] + 1e-12) <= limit_deg
+
+    figures = {"recovery_us": math.nan, "frequency_khz": 1e-3 / idle_period}
+    if not settled(rises_p[-reference - 1:]):
+        return figures
+    for index in range(len(rises_p) - periods):
+        if settled(rises_p[index: index + periods + 1]):
+            figures["recovery_us"] = (rises_p[index] - released) * 1e6
+            break
+    return figures
 
 
 def tone_figures(record, frequency, periods=2, harmonics=10):
@@ -214,7 +278,7 @@ def report(figures):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: measure.py idle|battery|tone|testmode|startup")
+        raise SystemExit("usage: measure.py idle|battery|tone|testmode|startup|overload|recovery")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vbat = float(os.environ["SIGNOFF_VBAT"])
     bench = argv[1]
@@ -231,6 +295,10 @@ def main(argv):
         report(testmode_figures(load(folder / "testmode.txt"), vbat))
     elif bench == "startup":
         report(startup_figures(load(folder / "startup.txt"), vbat))
+    elif bench == "overload":
+        report(overload_figures(load(folder / "overload.txt"), vbat, float(os.environ["SIGNOFF_VDD"])))
+    elif bench == "recovery":
+        report(recovery_figures(load(folder / "recovery.txt"), vbat))
     else:
         raise SystemExit(f"no bench {bench}")
 

@@ -185,3 +185,98 @@ def test_a_dead_output_gives_no_figure():
     record = idle_record()
     record["v(outm)"] = np.zeros_like(record["time"])
     assert math.isinf(measure.idle_figures(record, 3.6)["skew_deg"])
+
+
+def triangle(time, frequency, low, high):
+    phase = (time * frequency) % 1.0
+    return low + (high - low) * (1 - 2 * np.abs(phase - 0.5))
+
+
+def overload_record(vcp=(0.40, 1.30), vcm=(0.50, 1.20), frequency=62e3):
+    time = np.arange(0, 100e-6, 5e-9)
+    return {"time": time, "v(outp)": square(time, frequency, duty=0.1), "v(outm)": square(time, frequency, duty=0.9),
+            "v(xdut.xcore.vcp)": triangle(time, frequency, *vcp), "v(xdut.xcore.vcm)": triangle(time, frequency, *vcm)}
+
+
+def test_overload_margin_and_frequency_known_signal():
+    figures = measure.overload_figures(overload_record(), 3.6, 1.8)
+    assert figures["margin_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["frequency_khz"] == pytest.approx(62, rel=1e-3)
+
+
+def test_overload_margin_takes_the_worst_side_and_rail_in_either_order():
+    high_p = measure.overload_figures(overload_record(vcp=(0.50, 1.50)), 3.6, 1.8)
+    high_m = measure.overload_figures(overload_record(vcm=(0.50, 1.50)), 3.6, 1.8)
+    low_p = measure.overload_figures(overload_record(vcp=(0.30, 1.20)), 3.6, 1.8)
+    low_m = measure.overload_figures(overload_record(vcm=(0.30, 1.20)), 3.6, 1.8)
+    assert high_p["margin_mv"] == pytest.approx(50, abs=0.5)
+    assert high_m["margin_mv"] == pytest.approx(50, abs=0.5)
+    assert low_p["margin_mv"] == pytest.approx(50, abs=0.5)
+    assert low_m["margin_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_overload_margin_is_negative_outside_the_range_and_follows_the_rail():
+    railed = measure.overload_figures(overload_record(vcp=(0.40, 1.80)), 3.6, 1.8)
+    assert railed["margin_mv"] == pytest.approx(-250, abs=0.5)
+    grounded = measure.overload_figures(overload_record(vcm=(0.0, 1.20)), 3.6, 1.8)
+    assert grounded["margin_mv"] == pytest.approx(-250, abs=0.5)
+    low_rail = measure.overload_figures(overload_record(vcp=(0.40, 1.40)), 3.6, 1.71)
+    assert low_rail["margin_mv"] == pytest.approx(60, abs=0.5)
+
+
+def test_overload_without_switching_or_a_node_fails():
+    record = overload_record()
+    record["v(outp)"] = np.full_like(record["time"], 3.6)
+    assert all(math.isnan(value) for value in measure.overload_figures(record, 3.6, 1.8).values())
+    record = overload_record()
+    del record["v(xdut.xcore.vcm)"]
+    with pytest.raises(measure.BadRecord):
+        measure.overload_figures(record, 3.6, 1.8)
+
+
+def recovery_record(release=100e-6, locked_periods=4, frequency=335e3, offset=0.6e-6):
+    # outm runs 0.6 us late until a quarter period before the rise that locks
+    lock_at = release + (locked_periods - 0.25) / frequency
+    time = np.arange(0, 160e-6, 5e-9)
+    level = np.where((time > 5e-6) & (time < release), 1.08, 0.0)
+    outp = np.where(time < release, 3.6, square(time, frequency, release))
+    late = np.where(time < lock_at, offset, 0.0)
+    outm = np.where(time < release, 0.0, square(time - late, frequency, release))
+    return {"time": time, "v(inp_s)": 0.9 + level, "v(inn_s)": 0.9 - level, "v(outp)": outp, "v(outm)": outm}
+
+
+def test_recovery_counts_from_the_input_release_to_the_first_locked_period():
+    figures = measure.recovery_figures(recovery_record(), 3.6)
+    assert figures["recovery_us"] == pytest.approx(4e6 / 335e3, abs=0.05)
+    assert figures["frequency_khz"] == pytest.approx(335, rel=1e-3)
+
+
+def test_recovery_sees_a_later_lock_and_a_pair_left_out_of_phase():
+    early = measure.recovery_figures(recovery_record(locked_periods=2), 3.6)["recovery_us"]
+    late = measure.recovery_figures(recovery_record(locked_periods=9), 3.6)["recovery_us"]
+    assert late - early == pytest.approx(7e6 / 335e3, abs=0.05)
+    never = recovery_record(locked_periods=40)
+    assert math.isnan(measure.recovery_figures(never, 3.6)["recovery_us"])
+
+
+def test_recovery_without_a_release_or_an_output_fails():
+    record = recovery_record()
+    record["v(inp_s)"] = np.full_like(record["time"], 0.9)
+    record["v(inn_s)"] = np.full_like(record["time"], 0.9)
+    with pytest.raises(measure.BadRecord):
+        measure.recovery_figures(record, 3.6)
+    record = recovery_record()
+    del record["v(outm)"]
+    with pytest.raises(measure.BadRecord):
+        measure.recovery_figures(record, 3.6)
+
+
+def test_recovery_waits_for_the_idle_frequency():
+    record = recovery_record(locked_periods=0)
+    time = record["time"]
+    slow = (time >= 100e-6) & (time < 112e-6)
+    for name in ("v(outp)", "v(outm)"):
+        record[name] = np.where(slow, square(time, 125e3, 100e-6), record[name])
+        record[name] = np.where(time >= 112e-6, square(time, 335e3, 112e-6), record[name])
+    figures = measure.recovery_figures(record, 3.6)
+    assert figures["recovery_us"] == pytest.approx(12, abs=0.05)

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_mode_cosim.so
 CORNER ?= tt
 
-.PHONY: all setup cosim tables idle test blocks crossover lint clean
+.PHONY: all setup cosim tables idle test blocks crossover trade recovery lint clean
 
 all: cosim
 
@@ -41,6 +41,12 @@ blocks: setup
 
 crossover: setup
 	$(PYTHON) model/behavioural.py crossover
+
+trade: setup
+	$(PYTHON) model/behavioural.py trade
+
+recovery: setup
+	for corner in tt ss_cold; do signoff sim signoff/samtern.toml recovery --corner $$corner --out build/recovery_$$corner || exit 1; done
 
 lint:
 	verilator --lint-only -Wall -sv --top-module test_mode_cosim rtl/test_mode_cosim.sv rtl/test_mode.sv

@@ -24,25 +24,26 @@ xrt vtm sum vss window_r20k
 * second-order integrator, two 76 pF halves in series with 10 k from their junction to ground
 * The second integration holds the loop gain up at the zero crossings, where the coupled edges
 * would otherwise stay locked and leave crossover distortion. The 10 k goes to vss, not to
-* vref, because its current would swamp the high-impedance reference.
-xci1 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF a unit, eight units a half
-xci2 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci3 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci4 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci5 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci6 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci7 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci8 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci9 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci10 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci11 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci12 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci13 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci14 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci15 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xci16 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77
-xrz1 mid vss vss window_r20k $ two 20 k units in parallel make the 10 k
-xrz2 mid vss vss window_r20k
+* vref, because its current would swamp the high-impedance reference. A lower zero keeps vc
+* linear at full modulation but brings the crossover distortion back, so the zero stays at 105 kHz.
+xci1 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
+xci2 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
+xci3 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
+xci4 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
+xci5 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
+xci6 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
+xci7 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
+xci8 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
+xci9 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
+xci10 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
+xci11 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
+xci12 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
+xci13 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
+xci14 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
+xci15 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
+xci16 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
+xrz1 mid vss vss window_r20k $ two units in parallel make the 10 k, zero at 105 kHz with the two halves
+xrz2 mid vss vss window_r20k $ second unit of the 10 k
 
 * replica divider x = 0.2 out + 0.8 vtm, compensated at 40 ns
 xrx1 out rx1 vss window_r100k

@@ -139,3 +139,194 @@ script and these runs are not part of the project.
 Every whole-circuit bench therefore runs with Gear integration and KLU (set once in the
 configuration) and a maximum step of 2 ns. The noise bench goes back to the sparse solver,
 because KLU breaks .noise.
+
+Integrator overload at full modulation
+--------------------------------------
+
+With a DC input at a modulation of 0.85 (INP - INN = 1.53 V at 3.6 V), both integrator outputs
+leave the op-amp's linear range on every cycle. The overload bench gives VCP at the upper rail
+and VCM at the lower one at tt, ss_cold and ff_hot, a margin of -267.2, -249.7 and -267.1 mV to
+the range that ends 0.25 V inside each rail. The pair switches at 62.2, 53.9 and 73.3 kHz. The
+low frequency is not a result of the rails. The 0.36 A in the load drops about 0.1 V across each
+switch, and the loop raises the duty of the switches to a modulation of about 0.91 to make up for
+it, so the long phase lasts about 17 us. The junction M integrates the small current of the
+long phase, and R_Z turns it into a current that drives VC away from the next threshold for half
+the long phase less R_Z·(C_A + C_B). VC then passes the window by about the window times the long
+phase over 4·R_Z·(C_A + C_B), 2.8 times the window at 3.6 V.
+
+The loop model now has the op-amp as a single pole with its rails, the pair's 10 pF on the summing
+node, the thresholds as levels, VDD18 as a parameter, and the outputs fed back after their
+on-resistance drop. At tt it takes the 9.0 MHz loop unity gain of the opamp_loop bench and 11 ns
+from U crossing TH+ to the OUTP edge. The delay was measured in a copy of the idle deck that saved
+the inner nodes, which is not part of the project. The model then gives 335.9 kHz at idle,
+6.04 dB and 1.30 % THD at 10 kHz, and VC at the rails at 67 kHz with the DC input, against
+334.4 kHz, 6.02 dB, 0.96 % and 62.2 kHz on the transistors. The idle period does not imply a loop
+delay near 53 ns, as was thought. The op-amp's finite gain-bandwidth, with the noise gain of 7,
+lowers the integrator's gain by 4 % and adds about 18 ns of lag at each edge, and that accounts
+for most of the period beyond 0.88·tau.
+
+VC depends on the network only through the series capacitance and the time constant
+R_Z·(C_A + C_B). The split of the halves sets only the junction's swing and the op-amp's output
+current, and the window is tied to the series capacitance by the idle frequency. The model's
+figures for each candidate are below, with the margins at 1.71 V and the other figures at 1.8 V.
+Recovery is given with 0.1 % capacitor mismatch, because the exactly symmetric model stays in
+anti-phase after clipping.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Zero
+     - Margin at 2.7, 3.6 and 4.8 V
+     - Highest linear modulation, 3.6 V
+     - Idle
+     - THD at 10 kHz
+     - THD+N at 1 kHz
+     - Recovery
+   * - 76 pF halves, 10 k, window 0.11 VBAT (now)
+     - 105 kHz
+     - -151, -249, -250 mV
+     - 0.77
+     - 335.9 kHz
+     - 1.30 %
+     - 0.044 %
+     - 31 us
+   * - 76 pF halves, 6.7 k
+     - 157 kHz
+     - -249, -250, -250 mV
+     - 0.68
+     - 330.8 kHz
+     - 0.91 %
+     - 0.031 %
+     - 46 us
+   * - 76 pF halves, 20 k
+     - 52 kHz
+     - 165, 16, -167 mV
+     - 0.85
+     - 341.3 kHz
+     - 1.79 %
+     - 0.082 %
+     - 23 us
+   * - 76 pF halves, 30 k
+     - 35 kHz
+     - 253, 136, -20 mV
+     - 0.88
+     - 343.5 kHz
+     - 2.17 %
+     - 0.118 %
+     - 26 us
+   * - 76 pF halves, 40 k
+     - 26 kHz
+     - 279, 170, 25 mV
+     - 0.89
+     - 344.2 kHz
+     - 2.21 %
+     - 0.145 %
+     - 29 us
+   * - 114 and 57 pF, 8.9 k
+     - 105 kHz
+     - -153, -249, -250 mV
+     - 0.77
+     - 333.3 kHz
+     - 1.26 %
+     - 0.043 %
+     - 31 us
+   * - 85.5 pF halves, 20 k, window 0.098 VBAT
+     - 47 kHz
+     - 246, 125, -32 mV
+     - 0.87
+     - 343.3 kHz
+     - 2.14 %
+     - 0.101 %
+     - 16 us
+   * - 85.5 pF halves, 36 k, window 0.098 VBAT
+     - 26 kHz
+     - 317, 221, 94 mV
+     - 0.90
+     - 345.7 kHz
+     - 2.51 %
+     - 0.165 %
+     - 29 us
+
+Every network that keeps VC linear at 3.6 V adds about half a percent or more to the THD at
+10 kHz, and one that keeps it linear at 4.8 V also breaks the specification's 0.1 % THD+N at
+1 kHz. A lower zero also raises the idle frequency, by 2.5 % at 26 kHz. The window cannot widen to
+pay for the THD, because at 4.8 V and 1.71 V the idle swing of VC already reaches the edge of the
+linear range. The transistors confirm the trade. The 20 k and 40 k runs had R_Z changed in the
+window cell for the run only, and all but the 40 k run at ss_cold used an overload deck of 100 us
+instead of 120 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_Z
+     - Corner
+     - Overload margin
+     - Frequency at m = 0.85
+     - THD at 10 kHz
+     - Gain
+   * - 10 k
+     - tt
+     - -267.2 mV
+     - 62.2 kHz
+     - 0.96 %
+     - 6.02 dB
+   * - 10 k
+     - ss_cold
+     - -249.7 mV
+     - 53.9 kHz
+     - 1.30 %
+     - 6.04 dB
+   * - 10 k
+     - ff_hot
+     - -267.1 mV
+     - 73.3 kHz
+     - 0.69 %
+     - 6.01 dB
+   * - 20 k
+     - tt
+     - -74.8 mV
+     - 50.0 kHz
+     - 1.49 %
+     - 6.04 dB
+   * - 20 k
+     - ss_cold
+     - -48.0 mV
+     - 45.9 kHz
+     - not run
+     - not run
+   * - 40 k
+     - tt
+     - 182.5 mV
+     - 54.1 kHz
+     - 1.79 %
+     - 6.06 dB
+   * - 40 k
+     - ss_cold
+     - 154.4 mV
+     - 48.0 kHz
+     - not run
+     - not run
+
+On the transistors the frequency at m = 0.85 falls as the zero is lowered, and the margin is
+smaller than the model's, by 139 mV at tt and 64 mV at ss_cold with 20 k, and by 32 and 16 mV
+with 40 k (the model at 1.8 and 1.71 V). At each output edge VREF also
+steps by 10 to 20 mV at tt (the same copy of the idle deck), which adds about 40 mV to the swing of
+VC at idle over the model's.
+
+The distortion is the coupling's. With each side's own X in its mixer (coupling off), the model
+gives 0.06 to 0.09 % at 10 kHz at any of these zeros. The network is therefore left as it was,
+which holds the 10 kHz THD row and the idle frequency (334.4 kHz at tt), and the overload_margin
+row stands open. Keeping VC linear needs the crossover distortion removed by other means, for
+example a coupling that is released with the signal level, after which the zero can go down to
+26 kHz.
+
+A modulation above 1 leaves the outputs in opposite states and the integrators at opposite rails.
+That is a mirror image, and the pair returns from it in anti-phase. After 200 us at a modulation of
+1.2, the transistors left anti-phase within 12 us and switched in phase at the idle frequency
+18.2 us (tt) and 18.6 us (ss_cold) after the input returned, against 20 us. The margin is small,
+and mismatch that slows the escape from anti-phase can use it up.
+
+The figures came from ``python3 model/behavioural.py trade`` (``make trade``), ``make recovery``,
+and ``signoff sim signoff/samtern.toml BENCH --corner CORNER --out build/FOLDER`` for the overload,
+tone and idle benches, the idle bench with ``--at coupling=1 --samples 0``.

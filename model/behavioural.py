@@ -16,8 +16,9 @@ op-amp (gbw and a_0 infinite) holds S at VREF until VC reaches a rail.
 The mixer gives U = (VC + k X_other)/(1 + k), with X = 0.2 OUT + 0.8 VTM, and the comparators set
 the latch at U > TH+ and reset it at U < TH-, with TH+- = VREF +- threshold VBAT. A decision
 reaches the output one loop delay t_d later. The load is r_load in series with l_load across the
-bridge, with r_on in each switch. Side m's capacitors are larger by the share mismatch. With loaded_feedback, R_F and the replica take each output after
-its r_on drop, as the circuit does, and not the ideal VBAT or 0.
+bridge, with r_on in each switch. With loaded_feedback, R_F and the replica take each output after
+its r_on drop, as the circuit does, and not the ideal VBAT or 0. Side m's capacitors are larger by
+the share mismatch.
 """
 
 import argparse
@@ -74,6 +75,9 @@ class Loop:
 
 def circuit(**changes):
     """The loop with the op-amp and the loop delay of the transistors at tt."""
+    # 11.3 MHz against the 10 pF on S gives the 9.0 MHz loop unity gain of the opamp_loop bench, and
+    # 11 ns is the delay from U crossing TH+ to the OUTP edge in an idle run. the op-amp's lag and
+    # gain error, not the comparators, make up most of what the period adds to 0.88 tau
     figures = {"gbw": 11.3e6, "a_0": 10 ** (87.5 / 20), "c_sum": 10e-12, "t_d": 11e-9, "loaded_feedback": True}
     figures.update(changes)
     return Loop(**figures)
@@ -306,6 +310,19 @@ def recovery(loop, modulation=1.2, hold=200e-6, after=60e-6):
             "clipped_mv": 1e3 * margin(loop, record.vc[:, int(0.5 * hold / loop.step): int(hold / loop.step)])}
 
 
+def onset(loop, low=0.3, high=0.99, tolerance=0.002):
+    """Largest DC modulation at which both integrators stay in the op-amp's linear range."""
+    if overload(loop, low)["margin_mv"] < 0:
+        return low
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        if overload(loop, middle)["margin_mv"] >= 0:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 def extra_gain_db(loop, frequency=10e3):
     """Loop gain that the T network adds to the first-order integrator of the same series capacitance."""
     return 10 * math.log10(1 + (loop.zero_hz / frequency) ** 2)
@@ -322,13 +339,53 @@ def crossover(vbat=3.6):
     return figures
 
 
+UNIT = 9.5e-12
+WINDOW_UNIT = 20e3
+CANDIDATES = {
+    "now": {},
+    "zero_157k": {"r_z": WINDOW_UNIT / 3},
+    "zero_52k": {"r_z": WINDOW_UNIT},
+    "zero_35k": {"r_z": 1.5 * WINDOW_UNIT},
+    "zero_26k": {"r_z": 2 * WINDOW_UNIT},
+    "unequal_halves": {"c_1": 12 * UNIT, "c_2": 6 * UNIT, "r_z": 0.89 * WINDOW_UNIT / 2},
+    "narrow_zero_47k": {"c_1": 9 * UNIT, "c_2": 9 * UNIT, "threshold": (0.11 * 8 / 9 - 0.01) / 1.1, "r_z": WINDOW_UNIT},
+    "narrow_zero_26k": {"c_1": 9 * UNIT, "c_2": 9 * UNIT, "threshold": (0.11 * 8 / 9 - 0.01) / 1.1,
+                        "r_z": 1.8 * WINDOW_UNIT},
+}
+
+
+def trade(names=None, mismatch=1e-3):
+    """The figures of each candidate network on the loop with the op-amp and loop delay of tt."""
+    amplitude = math.sqrt(2 * 0.1 * 8.0) / 2
+    rows = {}
+    for name in names or CANDIDATES:
+        changes = CANDIDATES[name]
+        loop = circuit(**changes)
+        figures = {"zero_khz": loop.zero_hz / 1e3, "extra_gain_db": extra_gain_db(loop),
+                   "window": loop.window}
+        for vbat in (2.7, 3.6, 4.8):
+            low_rail = circuit(vbat=vbat, vdd=1.71, **changes)
+            figures[f"margin_{str(vbat).replace('.', 'v')}_mv"] = overload(low_rail)["margin_mv"]
+        figures["onset_3v6"] = onset(circuit(vdd=1.71, **changes))
+        figures["idle_khz"] = idle(loop)["frequency_khz"]
+        figures["thd_10k_pct"] = tone(loop)["thd_pct"]
+        figures["thdn_1k_pct"] = thd_plus_noise(loop, amplitude)
+        figures["recovery_us"] = recovery(circuit(mismatch=mismatch, **changes), after=100e-6)["recovery_us"]
+        rows[name] = figures
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("study", choices=["crossover"])
+    parser.add_argument("study", choices=["crossover", "trade"])
+    parser.add_argument("candidates", nargs="*")
     args = parser.parse_args()
     if args.study == "crossover":
         for name, value in crossover().items():
             print(f"{name} = {value:.4g}")
+    elif args.study == "trade":
+        for name, figures in trade(args.candidates).items():
+            print(name + " " + " ".join(f"{key}={value:.4g}" for key, value in figures.items()))
 
 
 if __name__ == "__main__":

@@ -80,8 +80,10 @@ rsync from Debian's packages.
 
 Other targets: `make cosim` builds the test-mode logic for ngspice's d_cosim with Verilator,
 `make tables` writes the gm/ID and delay tables that the cells were sized from, `make crossover`
-runs the behavioural study of the coupled loops, and `make blocks` runs each block bench at the
-typical corner. A single bench at one corner runs with
+runs the behavioural study of the coupled loops, `make trade` prints the loop model's figures for
+each candidate integrator network, `make recovery` runs the recovery from a clipping input at tt
+and ss_cold and prints the time to lock (`recovery_us`), and `make blocks` runs each block bench
+at the typical corner. A single bench at one corner runs with
 `signoff sim signoff/samtern.toml BENCH --corner tt`.
 
 ## Layout of the project
@@ -89,7 +91,7 @@ typical corner. A single bench at one corner runs with
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file: opamp, comparator_high, comparator_low, latch, window, driver, bridge, sense, bias, supervisor, and the parents core.spice and samtern.spice |
-| benches/ | the whole-circuit decks (idle, battery, tone, testmode, startup, stability), their shared board and start files, and measure.py, which takes the figures from the waveforms |
+| benches/ | the whole-circuit decks (idle, battery, tone, testmode, startup, stability, overload, recovery), their shared board and start files, and measure.py, which takes the figures from the waveforms |
 | benches/blocks/ | one bench a block, for its budget at one corner |
 | rtl/ | the test-mode logic and its d_cosim wrapper |
 | model/ | the behavioural model of the coupled loops |

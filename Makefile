@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_mode_cosim.so
 CORNER ?= tt
 
-.PHONY: all setup cosim tables idle test blocks crossover crossings montecarlo idlenoise layout picture lint clean
+.PHONY: all setup cosim tables idle test blocks crossover trade recovery crossings montecarlo idlenoise layout picture lint clean
 
 all: cosim
 
@@ -65,6 +65,12 @@ montecarlo: setup cosim
 
 idlenoise: setup cosim
 	signoff sim $(SWEEPS) idlenoise --corner tt -j $(JOBS) --out build/records/idlenoise
+
+trade: setup
+	$(PYTHON) model/behavioural.py trade
+
+recovery: setup
+	for corner in tt ss_cold; do signoff sim signoff/samtern.toml recovery --corner $$corner --out build/recovery_$$corner || exit 1; done
 
 lint:
 	verilator --lint-only -Wall -sv --top-module test_mode_cosim rtl/test_mode_cosim.sv rtl/test_mode.sv

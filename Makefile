@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_mode_cosim.so
 CORNER ?= tt
 
-.PHONY: all setup cosim tables idle test blocks crossover trade recovery crossings montecarlo idlenoise layout picture lint clean
+.PHONY: all setup cosim tables idle test blocks crossover trade recovery crossings montecarlo idlenoise layout extract picture lint clean
 
 all: cosim
 
@@ -27,10 +27,10 @@ $(COSIM): rtl/test_mode.sv rtl/test_mode_cosim.sv
 tables: setup
 	for corner in tt ss ff; do $(PYTHON) tools/tables.py --corner $$corner || exit 1; done
 
-idle: setup cosim
+idle: setup cosim extract
 	signoff sim signoff/samtern.toml idle --corner $(CORNER) --at coupling=1 --samples 0
 
-test: setup cosim
+test: setup cosim extract
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -45,6 +45,11 @@ crossover: setup
 layout: setup
 	$(PYTHON) layout/core.py
 
+# the whole-circuit benches simulate Magic's extraction of the core with its fingers joined
+extract: layout
+	signoff extract layout/extract.toml core
+	$(PYTHON) layout/fingers.py build/extracted/core.spice build/extracted/core_joined.spice
+
 # doc/core_layout.png is committed; this target remakes it from the drawn core
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=760 -rd height=1000
@@ -54,22 +59,22 @@ SWEEPS := signoff/records/sweeps.toml
 CROSSINGS := ss_cold_low,ss_hot_high,ss_hot_low,ff_hot_low,ff_hot_high,ff_cold_high,ff_cold_low
 JOBS ?= 8
 
-crossings: setup cosim
+crossings: setup cosim extract
 	signoff sim $(SWEEPS) idle battery opamp_loop opamp_noise comparator_high comparator_low comparator_offset latch bias \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings
 	signoff sim $(SWEEPS) window driver bridge sense supervisor \
 		--corner $(CROSSINGS) --at vbat=2.7,3.6,4.8 -j $(JOBS) --out build/records/crossings_battery
 
-montecarlo: setup cosim
+montecarlo: setup cosim extract
 	signoff sim $(SWEEPS) idle comparator_offset opamp_loop --corner tt --samples 50 -j $(JOBS) --out build/records/montecarlo
 
-idlenoise: setup cosim
+idlenoise: setup cosim extract
 	signoff sim $(SWEEPS) idlenoise --corner tt -j $(JOBS) --out build/records/idlenoise
 
 trade: setup
 	$(PYTHON) model/behavioural.py trade
 
-recovery: setup
+recovery: setup cosim extract
 	for corner in tt ss_cold; do signoff sim signoff/samtern.toml recovery --corner $$corner --out build/recovery_$$corner || exit 1; done
 
 lint:

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 WINDOW_TICKS = 128
-IDLE_FIGURES = ("frequency_khz", "skew_deg", "battery_ma", "ripple_ma", "offset_mv")
+IDLE_FIGURES = ("frequency_khz", "skew_deg", "skew_drift_deg", "battery_ma", "ripple_ma", "offset_mv")
 TICK = 1e-6
 
 
@@ -97,6 +97,23 @@ def skew_degrees(edges, others, start, stop):
     return 360.0 * worst / period
 
 
+def skew_drift_degrees(edges, others):
+    """Change of the phase of others against edges over the record, in degrees, as a magnitude.
+
+    The first edge of each list is the start-up's and is left out. The phase counts whole turns, so a slip
+    of one period adds 360 degrees.
+    """
+    edges, others = np.asarray(edges)[1:], np.asarray(others)[1:]
+    if len(edges) < 3:
+        raise BadRecord(f"only {len(edges)} edges after the start-up, too few for a skew drift")
+    others = others[(others >= edges[0]) & (others < edges[-1])]
+    if len(others) < 2:
+        return math.inf
+    index = np.searchsorted(edges, others, side="right") - 1
+    turns = index + (others - edges[index]) / (edges[index + 1] - edges[index]) - np.arange(len(others))
+    return 360.0 * abs(turns[-1] - turns[0])
+
+
 def idle_figures(record, vbat, periods=10):
     outp, outm = record["v(outp)"], record["v(outm)"]
     time = record["time"]
@@ -109,6 +126,7 @@ def idle_figures(record, vbat, periods=10):
     return {
         "frequency_khz": periods / (stop - start) / 1e3,
         "skew_deg": skew_degrees(rises_p, rises_m, start, stop),
+        "skew_drift_deg": skew_drift_degrees(rises_p, rises_m),
         "battery_ma": -average(time, record["i(vbat_src)"], start, stop) * 1e3,
         "ripple_ma": ac_rms(time, record["i(lspeaker)"], start, stop) * 1e3,
         "offset_mv": average(time, outp - outm, start, stop) * 1e3,

@@ -23,7 +23,7 @@ voutm outm_s 0 {vbat/2}
 routm outm_s outm_l 8
 loutm outm_l outm 50u
 
-xwindow inp inn outp outm vbat vdd 0 sync_off sp vcp up sm vcm um thh thl vref vtm ntm window
+xwindow inp inn outp outm vbat vdd 0 sync_off sp vcp up sm vcm um thh thl vref vrefp vrefm vtm ntm window
 xbias ibias iop iom iot ichp iclp ichm iclm isn isv vdd 0 bias
 
 * sense and supervisor mirror legs
@@ -31,8 +31,8 @@ rsn vdd isn 50k
 rsv vdd isv 50k
 
 * op-amps, each output broken by a probe
-xopp vref sp vcp_amp iop vdd 0 opamp
-xopm vref sm vcm_amp iom vdd 0 opamp
+xopp vrefp sp vcp_amp iop vdd 0 opamp
+xopm vrefm sm vcm_amp iom vdd 0 opamp
 xopt vref ntm vtm_amp iot vdd 0 opamp
 vprobe_p vcp vcp_amp dc 0 ac 0
 iprobe_p 0 vcp dc 0 ac 0

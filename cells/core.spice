@@ -1,9 +1,9 @@
 .subckt core INP INN OUTP OUTM VBAT VDD VSS IOP IOM IOT ICHP ICLP ICHM ICLM RST SYNC_OFF QP QM
-xwindow INP INN OUTP OUTM VBAT VDD VSS SYNC_OFF SP VCP UP SM VCM UM THH THL VREF VTM NTM window
+xwindow INP INN OUTP OUTM VBAT VDD VSS SYNC_OFF SP VCP UP SM VCM UM THH THL VREF VREFP VREFM VTM NTM window
 
 * integrators and midpoint amplifier
-xopp VREF SP VCP IOP VDD VSS opamp
-xopm VREF SM VCM IOM VDD VSS opamp
+xopp VREFP SP VCP IOP VDD VSS opamp
+xopm VREFM SM VCM IOM VDD VSS opamp
 xopt VREF NTM VTM IOT VDD VSS opamp
 
 * side p decision
@@ -26,6 +26,8 @@ cwum UM VSS 30f
 cwthh THH VSS 60f
 cwthl THL VSS 60f
 cwvref VREF VSS 80f
+cwvrefp VREFP VSS 80f
+cwvrefm VREFM VSS 80f
 cwvtm VTM VSS 80f
 cwsetp SETP VSS 10f
 cwsetm SETM VSS 10f

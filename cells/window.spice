@@ -6,6 +6,12 @@ xr a b sub sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 k unit, 230 ohm/um plus
 xr a b sub sky130_fd_pr__res_high_po w=1.41 l=433.01 $ 100 k unit, same width as the 20 k unit
 .ends window_r100k
 
+.subckt window_reference vdd ref vss
+xr1 vdd ref vss window_r20k $ 10 k source, its noise near that of the side's own resistor network
+xr2 ref vss vss window_r20k $ equal legs for vdd/2
+xc ref vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF as on vref, 0.1 us with the 10 k source
+.ends window_reference
+
 .subckt window_gate a y sel selb vdd vss
 xn a sel y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 k against the 400 k leg
 xp a selb y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n width for the upper half of x
@@ -67,7 +73,7 @@ xrb4 rb3 u vss window_r20k
 xcb xsel u sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 0.125 pF across 320 k
 .ends window_side
 
-.subckt window INP INN OUTP OUTM VBAT VDD VSS SYNC_OFF SP VCP UP SM VCM UM THH THL VREF VTM NTM
+.subckt window INP INN OUTP OUTM VBAT VDD VSS SYNC_OFF SP VCP UP SM VCM UM THH THL VREF VREFP VREFM VTM NTM
 * sides, each fed from the opposite input so that the pair is non-inverting
 xsidep INN OUTP VTM SP VCP UP XP XM VSS VDD SYNC_OFF SYNC_ON window_side
 xsidem INP OUTM VTM SM VCM UM XM XP VSS VDD SYNC_OFF SYNC_ON window_side
@@ -76,12 +82,19 @@ xsidem INP OUTM VTM SM VCM UM XM XP VSS VDD SYNC_OFF SYNC_ON window_side
 xinvn SYNC_ON SYNC_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ static pin, minimum size
 xinvp SYNC_ON SYNC_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pin, minimum size
 
-* reference vref = vdd/2
+* integrator references vrefp and vrefm = vdd/2
+* Each integrator has a reference of its own. Its op-amp's input pair moves the reference at every edge
+* of its side through some 25 pF of gate capacitance, and a shared reference passed that step on to the
+* other side, which coupled the loops with SYNC_OFF high.
+xrefp VDD VREFP VSS window_reference
+xrefm VDD VREFM VSS window_reference
+
+* midpoint amplifier's reference vref = vdd/2
 xrv1 VDD rv VSS window_r100k
 xrv2 rv VREF VSS window_r100k
 xrv3 VREF rv2 VSS window_r100k
 xrv4 rv2 VSS VSS window_r100k
-xcv VREF VSS sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, 0.5 us with the 100 k source
+xcv VREF VSS sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, 1 us with the 100 k source
 
 * midpoint network, vtm = 1.25 vref - vbat/8 with both outer legs at 8 times the feedback leg
 xrtm1 VBAT ti1 VSS window_r100k

@@ -139,3 +139,111 @@ script and these runs are not part of the project.
 Every whole-circuit bench therefore runs with Gear integration and KLU (set once in the
 configuration) and a maximum step of 2 ns. The noise bench goes back to the sparse solver,
 because KLU breaks .noise.
+
+Loops coupled with SYNC_OFF high
+--------------------------------
+
+With SYNC_OFF high each mixer takes its own side's replica, and the two loops should run free. The
+idle bench with coupling 0, started about 135 degrees apart, showed instead that the skew shrank
+by 4.6 degrees a period at tt and that the sides locked within 2 degrees at ff_hot (idle bench at
+each corner, ``skew_drift_deg`` below). The idle deck of that run was copied and run with ngspice
+outside signoff, at tt and ff_hot, with one candidate path cut at a time and everything else
+left as it was. The copies and the short script that took the phase of each OUTM rising edge
+against OUTP's are not part of the project. The change of skew is in degrees a period, fitted
+from the second whole period until the sides come within 10 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path cut
+     - tt
+     - ff_hot
+   * - none
+     - -4.61
+     - -5.94
+   * - own TH+ and TH- dividers for side M
+     - -4.39
+     - -5.56
+   * - own midpoint amplifier and network for side M's R_T and replica
+     - -4.58
+     - -5.90
+   * - ideal VBAT and VDD18 at the pins
+     - -4.41
+     - -5.66
+   * - own VREF divider for each of the three op-amps
+     - -1.94
+     - -1.53
+   * - the same with the midpoint network or the supplies cut as well
+     - -2.01, -1.76
+     -
+   * - speaker removed
+     - -2.69
+     - -4.29
+   * - own VREF for each op-amp and speaker removed
+     - +0.20
+     - +0.06
+   * - the fix below and speaker removed
+     - +0.02
+     - +0.23
+
+Two paths carry almost all of it. The first is VREF. The three op-amps shared one divider of 100 k.
+An integrator's input differential follows the slope of its output, so at every edge of its side the
+tail of its input pair steps by a few millivolts, and the pair's gate capacitance of about 25 pF
+drags VREF along by about 4 mV, which the 100 k then takes microseconds to restore. The other
+integrator holds its summing node at that VREF, so each edge of one side moved the other side's
+integrator. Each integrator now has a reference of its own in the window cell, two 20 k units and
+10 pF, and the midpoint amplifier keeps the 100 k divider. The reference's noise is then no longer
+common to both outputs, and it reaches each output with the noise gain of 7, so a 100 k source would
+add about 285 nV/rtHz a side against the 96 nV/rtHz of the side's own resistor network. The 10 k
+source adds about 90 nV/rtHz for 45 uA a side, which lowers the SNR estimated from the noise budgets
+of *Samtern architecture* (Budgets) from about 92.7 to 90.7 dB at tt. Neither SNR figure is a
+simulation. A single stiff divider for both integrators keeps the noise common, but it still leaves
+a quarter of the coupling at 5 k (-0.69 degrees a period with the speaker removed, tt), and all
+three op-amps on one stiff divider ran the sides 5 % apart in frequency.
+
+The second path is the speaker. Its current flows through the on-resistance of each side's switch
+(0.33 ohm), and each integrator takes its feedback from its own output, so each side's period
+depends on the current that the other side drives. With the sides 100 degrees apart that current is
+about 25 mA. To first order each period then changes by R_on times the current averaged against the
+side's own output state, over VBAT/2, which is about 0.25 % and close to the 2 degrees a period that
+remains. A bridge twice as wide cut it to -0.73 at tt. This path belongs to the bridge-tied load and
+is not removed, so the free_loops row misses its 20 degrees at every corner and stands on the
+pending list. About 8 to 14 degrees of each figure also come from the first whole period, in which
+the loops are still settling from the bench's start (seen with the speaker removed).
+
+The figures with the fix, from ``signoff sim signoff/samtern.toml idle --corner CORNER --at
+coupling=0 --samples 0`` and the same with ``coupling=1``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - skew_drift_deg, coupling 0, before
+     - 88.1
+     - 54.2
+     - 80.9
+   * - skew_drift_deg, coupling 0, after
+     - 50.9
+     - 43.2
+     - 47.0
+   * - frequency_khz, coupling 1, before and after
+     - 334.4, 340.9
+     - 277.7, 280.7
+     - 407.5, 420.1
+   * - skew_deg, coupling 1, after
+     - 1.21
+     - 1.12
+     - 1.25
+   * - ripple_ma, coupling 1, after
+     - 0.37
+     - 0.44
+     - 0.29
+
+The idle frequency rose by 1 to 3 % because each integrator's own step on its reference is now
+smaller. The stability bench gives 65.0 degrees on the integrator loops at tt (66.0 before) and
+60.4 at ff_hot, and the window block bench gives the same window and coupling factors as before.
+Under mismatch (six samples at tt, coupling 1) the ripple is 0.35 to 0.48 mA and the offset -7.0 to
+5.3 mV.

@@ -25,10 +25,10 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def idle_record(frequency=350e3, delay=20e-9, ripple=2e-3, battery=1.5e-3, offset=0.0):
+def idle_record(frequency=350e3, delay=20e-9, ripple=2e-3, battery=1.5e-3, offset=0.0, other_frequency=None):
     time = np.linspace(0, 60e-6, 120001)
     outp = square(time, frequency)
-    outm = square(time, frequency, delay) + offset
+    outm = square(time, other_frequency or frequency, delay) + offset
     return {
         "time": time,
         "v(outp)": outp,
@@ -53,6 +53,7 @@ def test_idle_figures_known_signal():
     figures = measure.idle_figures(idle_record(), 3.6)
     assert figures["frequency_khz"] == pytest.approx(350, rel=1e-3)
     assert figures["skew_deg"] == pytest.approx(360 * 20e-9 * 350e3, rel=0.02)
+    assert figures["skew_drift_deg"] == pytest.approx(0, abs=0.01)
     assert figures["ripple_ma"] == pytest.approx(2.0, rel=0.01)
     assert figures["battery_ma"] == pytest.approx(1.5, rel=1e-6)
     assert figures["offset_mv"] == pytest.approx(0, abs=30)
@@ -63,6 +64,39 @@ def test_idle_skew_sees_anti_phase_and_either_order():
     assert anti["skew_deg"] == pytest.approx(180, abs=1)
     early = measure.idle_figures(idle_record(delay=-20e-9), 3.6)
     assert early["skew_deg"] == pytest.approx(360 * 20e-9 * 350e3, rel=0.02)
+
+
+def test_skew_drift_of_a_faster_and_a_slower_other_side():
+    # outp rises at k / 350 kHz and outm at 1 us + j / 352 kHz, so after the start-up edges outm's edges 1 to 19
+    # lie in outp's whole periods and gain 18 (1 - 350 / 352) turns; with the rates swapped, edges 1 to 20 lose
+    # 19 (352 / 350 - 1) turns
+    faster = measure.idle_figures(idle_record(delay=1e-6, other_frequency=352e3), 3.6)
+    assert faster["skew_drift_deg"] == pytest.approx(360 * 18 * (1 - 350 / 352), rel=0.002)
+    slower = measure.idle_figures(idle_record(frequency=352e3, delay=1e-6, other_frequency=350e3), 3.6)
+    assert slower["skew_drift_deg"] == pytest.approx(360 * 19 * (352 / 350 - 1), rel=0.002)
+
+
+def test_skew_drift_counts_a_whole_slip():
+    edges = np.arange(21) / 350e3
+    others = 1e-6 + np.arange(25) / 380e3
+    chosen = others[1:][others[1:] < edges[-1]]
+    expected = 360 * ((chosen[-1] - chosen[0]) * 350e3 - (len(chosen) - 1))
+    assert abs(expected) > 360
+    assert measure.skew_drift_degrees(edges, others) == pytest.approx(abs(expected), rel=1e-9)
+
+
+def test_skew_drift_leaves_out_the_start_up_edges():
+    edges = np.concatenate(([0.0], 0.5e-6 + np.arange(20) / 350e3))
+    others = np.concatenate(([0.0], 0.9e-6 + np.arange(20) / 350e3))
+    assert measure.skew_drift_degrees(edges, others) == pytest.approx(0, abs=1e-6)
+
+
+def test_skew_drift_of_a_short_record_fails():
+    with pytest.raises(measure.BadRecord):
+        measure.skew_drift_degrees(np.arange(3) / 350e3, 1e-6 + np.arange(3) / 350e3)
+    short = idle_record()
+    short = {name: values[:10001] for name, values in short.items()}
+    assert all(math.isnan(value) for value in measure.idle_figures(short, 3.6).values())
 
 
 def test_idle_offset_sign():
@@ -185,3 +219,4 @@ def test_a_dead_output_gives_no_figure():
     record = idle_record()
     record["v(outm)"] = np.zeros_like(record["time"])
     assert math.isinf(measure.idle_figures(record, 3.6)["skew_deg"])
+    assert math.isinf(measure.idle_figures(record, 3.6)["skew_drift_deg"])

@@ -21,7 +21,7 @@ vvcm vcms 0 {vdd/2}
 vsp sp 0 {vdd/2}
 vsm sm 0 {vdd/2}
 
-xdut inp inn outp outm vbat vdd 0 sync_off sp vcp up sm vcm um thh thl vref vtm ntm window
+xdut inp inn outp outm vbat vdd 0 sync_off sp vcp up sm vcm um thh thl vref vrefp vrefm vtm ntm window
 
 .control
 op

@@ -17,7 +17,7 @@ tester clocks and reads the count out serially.
  VTM --R_T--+                             |                                               |       |
             |                             +-- X_M = 0.2 OUTM + 0.8 VTM (or X_P, SYNC_OFF) |       |
  INP --R_I--+-> S_M --[opamp]-- VC_M --mixer--> U_M --[comparators]--[latch]-- Q_M        |       |
-            +-- VREF, VTM (midpoint opamp), TH+ and TH- dividers ------------------------|-------+
+            +-- VREF of each opamp, VTM (midpoint opamp), TH+ and TH- dividers ----------|-------+
                                                                                          v
  IBIAS --[bias]--> every op-amp, comparator and the sense stage     Q_P --[driver]--[bridge]-- OUTP
  [supervisor] --> HOLD (VBAT domain), RST (latches)                 Q_M --[driver]--[bridge]-- OUTM

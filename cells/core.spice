@@ -5,11 +5,11 @@
 .include latch.spice
 
 .subckt core INP INN OUTP OUTM VBAT VDD VSS IOP IOM IOT ICHP ICLP ICHM ICLM RST SYNC_OFF QP QM
-xwindow INP INN OUTP OUTM VBAT VDD VSS SYNC_OFF SP VCP UP SM VCM UM THH THL VREF VTM NTM window
+xwindow INP INN OUTP OUTM VBAT VDD VSS SYNC_OFF SP VCP UP SM VCM UM THH THL VREF VREFP VREFM VTM NTM window
 
 * integrators and midpoint amplifier
-xopp VREF SP VCP IOP VDD VSS opamp
-xopm VREF SM VCM IOM VDD VSS opamp
+xopp VREFP SP VCP IOP VDD VSS opamp
+xopm VREFM SM VCM IOM VDD VSS opamp
 xopt VREF NTM VTM IOT VDD VSS opamp
 
 * side p decision

@@ -45,10 +45,10 @@ crossover: setup
 layout: setup
 	$(PYTHON) layout/core.py
 
-# the whole-circuit benches simulate Magic's extraction of the core with its fingers joined
+# the whole-circuit benches simulate Magic's extraction of the core, reduced by layout/reduce.py
 extract: layout
 	signoff extract layout/extract.toml core
-	$(PYTHON) layout/fingers.py build/extracted/core.spice build/extracted/core_joined.spice
+	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
 
 # doc/core_layout.png is committed; this target remakes it from the drawn core
 picture: layout

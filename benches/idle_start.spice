@@ -11,3 +11,6 @@ vsync sync_s 0 {(1 - coupling)*vdd}
 .ic v(xdut.xcore.vcp)={vc_low + 0.1*vc_span} v(xdut.xcore.vcm)={vc_low + 0.85*vc_span}
 .ic v(xdut.qp)=0 v(xdut.xcore.qbp)={vdd} v(xdut.qm)=0 v(xdut.xcore.qbm)={vdd}
 .ic v(xdut.xdriverp.lsq)=0 v(xdut.xdriverp.lsqb)={vbat} v(xdut.xdriverm.lsq)=0 v(xdut.xdriverm.lsqb)={vbat}
+
+* summing nodes and references at their settled level, so the integrators do not rail at the start
+.ic v(xdut.xcore.sp)={vdd/2} v(xdut.xcore.sm)={vdd/2} v(xdut.xcore.vrefp)={vdd/2} v(xdut.xcore.vrefm)={vdd/2} v(xdut.xcore.vref)={vdd/2}

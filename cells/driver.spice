@@ -48,8 +48,8 @@ xm27 gp_stage2 gp_stage1 PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=6.
 xm28 gp_stage2 gp_stage1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
 xm29 gp_stage3 gp_stage2 PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
 xm30 gp_stage3 gp_stage2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
-xm31 GP gp_stage3 PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ moves 108 pc of bridge gate in about 1 ns
-xm32 GP gp_stage3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
+xm31 GP gp_stage3 PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=127.6 pd=811.6 ps=892.76 $ moves 216 pc of bridge gate in about 1.5 ns
+xm32 GP gp_stage3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=0.5 nf=80 ad=232 as=243.6 pd=1623.2 ps=1704.36
 
 * low side gate driver
 xm33 gn_stage1 gn_request PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper of three
@@ -58,6 +58,6 @@ xm35 gn_stage2 gn_stage1 PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.
 xm36 gn_stage2 gn_stage1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xm37 gn_stage3 gn_stage2 PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
 xm38 gn_stage3 gn_stage2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
-xm39 GN gn_stage3 PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ moves 44 pc of bridge gate in about 1 ns
-xm40 GN gn_stage3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+xm39 GN gn_stage3 PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=16 ad=46.4 as=58 pd=324.64 ps=405.8 $ moves 87 pc of bridge gate in about 1.5 ns
+xm40 GN gn_stage3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=640 l=0.5 nf=32 ad=92.8 as=104.4 pd=649.28 ps=730.44
 .ends driver

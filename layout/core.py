@@ -635,6 +635,8 @@ SIDE_RESISTORS = [
     ("rxt", "xown", "VTM", 5),
     ("ra", "vc", "u", 2),
     ("rb", "xsel", "u", 16),
+    ("rr_top", "VDD", "ref", 1),
+    ("rr_bottom", "ref", "VSS", 1),
 ]
 SHARED_RESISTORS = [
     ("rv_top", "VDD", "VREF", 10),
@@ -655,11 +657,11 @@ ODD_RESISTORS = [("rh_odd", "th5", "THH", 215.90, 3), ("rh_gnd_odd", "th8", "VSS
 # integrator capacitor halves of each side: top plate, bottom plate and units of CI_UNIT um
 CI_UNIT = 68.77
 CI_HALVES = [("mid", "sum", 8), ("vc", "mid", 8)]
-SIDE_CAPS = [(6.92, "out", "xown"), (14.0, "xown", "VTM"), (22.21, "vc", "u"), (7.76, "xsel", "u")]
+SIDE_CAPS = [(70.56, "ref", "VSS"), (6.92, "out", "xown"), (14.0, "xown", "VTM"), (22.21, "vc", "u"), (7.76, "xsel", "u")]
 SHARED_CAPS = [(70.56, "VREF", "VSS"), (44.57, "THH", "VSS"), (70.56, "NTM", "VTM"), (44.57, "THL", "VSS")]
 SIDES = {
-    "p": {"in": "INN", "out": "OUTP", "sum": "SP", "vc": "VCP", "u": "UP", "xown": "XP", "xother": "XM"},
-    "m": {"in": "INP", "out": "OUTM", "sum": "SM", "vc": "VCM", "u": "UM", "xown": "XM", "xother": "XP"},
+    "p": {"in": "INN", "out": "OUTP", "sum": "SP", "vc": "VCP", "u": "UP", "xown": "XP", "xother": "XM", "ref": "VREFP"},
+    "m": {"in": "INP", "out": "OUTM", "sum": "SM", "vc": "VCM", "u": "UM", "xown": "XM", "xother": "XP", "ref": "VREFM"},
 }
 OTHER = {"p": "m", "m": "p", "g": "g"}
 
@@ -838,9 +840,9 @@ def mim_array(block, centre_x, gap):
 
 def window():
     block = Block("window")
-    trunks = (["INN", "OUTP", "SP", "VCP", "UP", "xsel_p", "mid_p", "XM"]
+    trunks = (["INN", "OUTP", "VREFP", "SP", "VCP", "UP", "xsel_p", "mid_p", "XM"]
               + ["VDD", "VSS", "VBAT", "VREF", "NTM", "VTM", "THH", "THL", "th5", "th8", "SYNC_OFF", "SYNC_ON"]
-              + ["XP", "mid_m", "xsel_m", "UM", "VCM", "SM", "OUTM", "INP"])
+              + ["XP", "mid_m", "xsel_m", "UM", "VCM", "SM", "VREFM", "OUTM", "INP"])
     gap = len(trunks) * TRUNK + 4.0
     centre = snap(len(ci_columns()) * (CI_UNIT + 2.0) + gap / 2)
     block.centre = centre
@@ -881,7 +883,7 @@ def window():
     assert block.top < top - 4.0
     block.top = top
     block.trunks(trunks, ["INP", "INN", "OUTP", "OUTM", "VBAT", "VDD", "VSS", "SYNC_OFF", "SP", "VCP", "UP", "SM", "VCM",
-                          "UM", "THH", "THL", "VREF", "VTM", "NTM"], start=snap(centre - (len(trunks) - 1) * TRUNK / 2))
+                          "UM", "THH", "THL", "VREF", "VREFP", "VREFM", "VTM", "NTM"], start=snap(centre - (len(trunks) - 1) * TRUNK / 2))
     return block
 
 
@@ -891,16 +893,16 @@ INSTANCES = [  # block, mirrored, its ports and the core nets they meet, left to
     ("latch", False, {"S": "SETP", "R": "RESETP", "RST": "RST", "Q": "QP", "QB": "QBP"}),
     ("comparator_low", False, {"INP": "THL", "INM": "UP", "EN": "QP", "OUT": "RESETP", "IB": "ICLP"}),
     ("comparator_high", False, {"INP": "UP", "INM": "THH", "EN": "QBP", "OUT": "SETP", "IB": "ICHP"}),
-    ("opamp", False, {"INP": "VREF", "INM": "SP", "OUT": "VCP", "IB": "IOP"}),
+    ("opamp", False, {"INP": "VREFP", "INM": "SP", "OUT": "VCP", "IB": "IOP"}),
     ("opamp", False, {"INP": "VREF", "INM": "NTM", "OUT": "VTM", "IB": "IOT"}),
-    ("opamp", True, {"INP": "VREF", "INM": "SM", "OUT": "VCM", "IB": "IOM"}),
+    ("opamp", True, {"INP": "VREFM", "INM": "SM", "OUT": "VCM", "IB": "IOM"}),
     ("comparator_high", True, {"INP": "UM", "INM": "THH", "EN": "QBM", "OUT": "SETM", "IB": "ICHM"}),
     ("comparator_low", True, {"INP": "THL", "INM": "UM", "EN": "QM", "OUT": "RESETM", "IB": "ICLM"}),
     ("latch", True, {"S": "SETM", "R": "RESETM", "RST": "RST", "Q": "QM", "QB": "QBM"}),
 ]
 # channel tracks from the window up; the two sides share a track, each on its own half
 TRACKS = [("VSS",), ("INN", "INP"), ("OUTP", "OUTM"), ("VBAT",), ("SYNC_OFF",), ("SP", "SM"), ("VCP", "VCM"),
-          ("VREF",), ("NTM",), ("VTM",), ("IOP", "IOM"), ("IOT",), ("UP", "UM"), ("THH",), ("THL",),
+          ("VREF",), ("VREFP", "VREFM"), ("NTM",), ("VTM",), ("IOP", "IOM"), ("IOT",), ("UP", "UM"), ("THH",), ("THL",),
           ("ICHP", "ICHM"), ("ICLP", "ICLM"), ("SETP", "SETM"), ("RESETP", "RESETM"), ("QP", "QM"),
           ("QBP", "QBM"), ("RST",), ("VDD",)]
 CORE_PORTS = ["INP", "INN", "OUTP", "OUTM", "VBAT", "VDD", "VSS", "IOP", "IOM", "IOT", "ICHP", "ICLP", "ICHM",

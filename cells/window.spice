@@ -32,28 +32,28 @@ xrf3 rf2 rf3 vss window_r20k
 xrf4 rf3 sum vss window_r20k
 xrt vtm sum vss window_r20k
 
-* second-order integrator, two 76 pF halves in series with 10 k from their junction to ground
+* second-order integrator, two 68 pF halves in series with 10 k from their junction to ground
 * The second integration holds the loop gain up at the zero crossings, where the coupled edges
 * would otherwise stay locked and leave crossover distortion. The 10 k goes to vss, not to
 * vref, because its current would swamp the high-impedance reference. A lower zero keeps vc
-* linear at full modulation but brings the crossover distortion back, so the zero stays at 105 kHz.
-xci1 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
-xci2 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
-xci3 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
-xci4 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
-xci5 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
-xci6 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
-xci7 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
-xci8 mid sum sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF summing-node half
-xci9 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
-xci10 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
-xci11 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
-xci12 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
-xci13 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
-xci14 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
-xci15 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
-xci16 vc mid sky130_fd_pr__cap_mim_m3_1 w=68.77 l=68.77 $ 9.5 pF unit, eight make the 76 pF output half
-xrz1 mid vss vss window_r20k $ two units in parallel make the 10 k, zero at 105 kHz with the two halves
+* linear at full modulation but brings the crossover distortion back, so the zero stays near 118 kHz.
+xci1 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
+xci2 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
+xci3 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
+xci4 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
+xci5 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
+xci6 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
+xci7 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
+xci8 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
+xci9 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
+xci10 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
+xci11 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
+xci12 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
+xci13 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
+xci14 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
+xci15 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
+xci16 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
+xrz1 mid vss vss window_r20k $ two units in parallel make the 10 k, zero at 118 kHz with the two halves
 xrz2 mid vss vss window_r20k $ second unit of the 10 k
 
 * replica divider x = 0.2 out + 0.8 vtm, compensated at 40 ns
@@ -131,14 +131,20 @@ xrh2 th1 th2 VSS window_r100k
 xrh3 th2 th3 VSS window_r100k
 xrh4 th3 th4 VSS window_r100k
 xrh5 th4 th5 VSS window_r100k
-xrh6 th5 THH VSS sky130_fd_pr__res_high_po w=1.41 l=215.90 $ 50 k
+xrh6a th5 th6 VSS sky130_fd_pr__res_high_po w=1.41 l=71.15 $ three pieces, heads included, make the 50 k
+xrh6b th6 th7 VSS sky130_fd_pr__res_high_po w=1.41 l=71.15 $ second piece of the 50 k
+xrh6c th7 THH VSS sky130_fd_pr__res_high_po w=1.41 l=71.15 $ third piece of the 50 k
 xrh7 VDD THH VSS window_r100k
 xrh8 THH th8 VSS window_r100k
-xrh9 th8 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=95.28 $ 22.2 k
+xrh9a th8 th9 VSS sky130_fd_pr__res_high_po w=1.41 l=47.02 $ two pieces, heads included, make the 22.2 k
+xrh9b th9 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=47.02 $ second piece of the 22.2 k
 xch THH VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4 pF, 200 ns with the 50 k source
 
 * lower threshold, th- = 0.727 vtm + 0.045 vdd from 68.75 k, 1.1 M and 220 k
-xrl1 VTM THL VSS sky130_fd_pr__res_high_po w=1.41 l=297.32 $ 68.75 k
+xrl1a VTM tv1 VSS sky130_fd_pr__res_high_po w=1.41 l=73.41 $ four pieces, heads included, make the 68.75 k
+xrl1b tv1 tv2 VSS sky130_fd_pr__res_high_po w=1.41 l=73.41 $ second piece of the 68.75 k
+xrl1c tv2 tv3 VSS sky130_fd_pr__res_high_po w=1.41 l=73.41 $ third piece of the 68.75 k
+xrl1d tv3 THL VSS sky130_fd_pr__res_high_po w=1.41 l=73.41 $ fourth piece of the 68.75 k
 xrl2 VDD tl1 VSS window_r100k
 xrl3 tl1 tl2 VSS window_r100k
 xrl4 tl2 tl3 VSS window_r100k

@@ -32,7 +32,7 @@ def label(cell, net, layer, x, y):
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space):
-    """Centred array of square cuts inside a box that already holds the enclosures."""
+    # centred array of cuts in a box that already holds their enclosures
     columns = max(1, int((x1 - x0 + space + 1e-6) // (size + space)))
     rows = max(1, int((y1 - y0 + space + 1e-6) // (size + space)))
     left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
@@ -45,20 +45,20 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space):
 
 
 # via stacks: cut sizes, and the half sizes of the pads below and above a cut
-CUT = {"mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
+CUT = {"mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2, "via4": 0.8}
 PAD = {
     "mcon": ((0.085, 0.165), (0.145, 0.145)),
     "via1": ((0.16, 0.13), (0.16, 0.13)),
     "via2": ((0.185, 0.14), (0.25, 0.25)),
     "via3": ((0.25, 0.25), (0.25, 0.25)),
+    "via4": ((0.6, 0.6), (0.8, 0.8)),
 }
-STACK = ["li", "met1", "met2", "met3", "met4"]
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
 
 
 def via(cell, x, y, bottom, top):
-    """One cut a level from layer bottom up to layer top, centred on (x, y)."""
     for level in range(STACK.index(bottom), STACK.index(top)):
-        cut = ("mcon", "via1", "via2", "via3")[level]
+        cut = ("mcon", "via1", "via2", "via3", "via4")[level]
         half = CUT[cut] / 2
         for layer, (px, py) in zip(STACK[level:level + 2], PAD[cut]):
             rect(cell, layer, x - px, y - py, x + px, y + py)
@@ -76,15 +76,11 @@ IMPLANT = {"nfet": "nsdm", "pfet": "psdm"}
 
 
 class Island:
-    """Coordinates of one drawn transistor island."""
+    pass
 
 
 def mos(cell, x0, y0, kind, w, l, gates, strips, bottom=()):
-    """One diffusion island, gates[i] between strips[i] and strips[i + 1].
-
-    Gate nets in bottom are contacted by bars below the island, the others by bars above.
-    A gate named "dummy" at either end is tied to its outer strip.
-    """
+    # gates[i] lies between strips[i] and strips[i + 1]; gates in bottom take their bars below the island
     assert len(strips) == len(gates) + 1
     island = Island()
     island.w, island.l, island.strips = w, l, strips
@@ -163,7 +159,6 @@ def mos(cell, x0, y0, kind, w, l, gates, strips, bottom=()):
 
 
 def tap(cell, kind, x0, y0, x1, y1):
-    """Substrate ("p") or well ("n") tap with its contacts up to met1."""
     rect(cell, "tap", x0, y0, x1, y1)
     rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     cuts(cell, "licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
@@ -178,7 +173,6 @@ HEAD = 2.08        # end of a poly resistor past its body, contact slots and the
 
 
 def resistor(cell, x, y, w, l):
-    """res_high_po unit with its bottom left corner of poly at (x, y), contacted up to met1."""
     top = y + l + 2 * HEAD
     rect(cell, "poly", x, y, x + w, top)
     rect(cell, "polyres", x, y + HEAD, x + w, top - HEAD)
@@ -199,10 +193,7 @@ def resistor(cell, x, y, w, l):
 
 
 def mim(cell, x, y, size, step=4.0):
-    """cap_mim_m3_1 with capm from (x, y), the met3 bottom plate and met4 top plate over it.
-
-    The top plate takes a via3 every step um, which is plenty at audio frequencies.
-    """
+    # the top plate takes a via3 every step um, plenty at audio frequencies
     rect(cell, "capm", x, y, x + size, y + size)
     rect(cell, "met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
     rect(cell, "met4", x + 0.1, y + 0.1, x + size - 0.1, y + size - 0.1)
@@ -217,6 +208,7 @@ def mim(cell, x, y, size, step=4.0):
 # blocks: bands of devices on the left, one met3 trunk a net on the right
 
 TRUNK = 0.8
+TRACK = {"p": 0.6, "m": -0.6, "g": 0.0}      # join tracks over the heads of each side's units
 
 
 class Block:
@@ -234,11 +226,8 @@ class Block:
         self.lines.append((net, y, x0, x1, layer, width))
         self.right = max(self.right, x1)
 
-    def band(self, islands, buses, gap=0.8, x0=0.0, space=0.6, base=None):
-        """A row of islands with shared met2 buses, bottom up, and gate lines.
-
-        islands holds (kind, w, l, gates, strips, bottom) for each island.
-        """
+    def band(self, islands, buses, gap=0.8, x0=0.0, space=0.6):
+        # islands of (kind, w, l, gates, strips, bottom), met2 buses over them and gate lines beside
         cell = self.cell
         below = {g for i in islands for g in i[3] if g in i[5]}
         w_min = min(i[1] for i in islands)
@@ -247,8 +236,7 @@ class Block:
         # buses that do not fit over the narrowest island go below it, where no gate bar is
         extra = max(0.0, (len(buses) - 1) * LINE - (w_min + 0.12))
         assert not (extra and below), (buses, w_min)
-        base = self.top if base is None else base
-        y0 = base + space + (BAR_Y + LINE * (len(below) - 1) + 0.3 if below else 0.3 + extra)
+        y0 = self.top + space + (BAR_Y + LINE * (len(below) - 1) + 0.3 if below else 0.3 + extra)
         drawn = []
         x = x0
         for kind, w, l, gates, strips, bottom in islands:
@@ -296,54 +284,69 @@ class Block:
                     rect(cell, "met1", bx - 0.16, min(y, bar_y) - 0.13, bx + 0.16, max(y, bar_y) + 0.13)
                     rect(cell, "via1", bx - 0.075, y - 0.075, bx + 0.075, y + 0.075)
         self.top = top
-        return drawn
 
-    def resistors(self, units, below, above, space=1.0, x0=0.0):
-        """A row of res_high_po units, each (w, l, bottom net, top net); "dummy" units are strapped
-        and tied to VSS. Heads of a net in below or above reach its met2 line, the others are joined
-        to the neighbouring head of their net.
-        """
+    def row(self, units, internal=(), order=lambda nets, end: nets, side=lambda net: "g", x0=0.0, space=1.0):
+        # res_high_po units of (w, l, bottom net, top net, region); a dummy is strapped and tied to VSS below.
+        # An internal net with its heads on one side of one region is joined over the heads, every
+        # other head reaches a met2 line of its net outside the row.
         cell = self.cell
-        y0 = self.top + space + 0.8 + LINE * len(below)
+        heads = {}
+        for i, (w, l, bottom, top, region) in enumerate(units):
+            heads[(i, -1)] = "VSS" if bottom == "dummy" else bottom
+            if bottom != "dummy":
+                heads[(i, 1)] = top
+        places = {}
+        for (i, end), net in sorted(heads.items()):
+            places.setdefault((net, end), []).append(i)
+        joined = {(net, end) for (net, end), slots in places.items() if net in internal and (net, -end) not in places
+                  and len({units[i][4] for i in slots}) == 1}
+        lines = {end: order([net for net, e in places if e == end and (net, e) not in joined], end) for end in (-1, 1)}
+        y0 = self.top + space + 0.8 + LINE * len(lines[-1])
         height = max(u[1] for u in units) + 2 * HEAD
-        x = x0
-        heads = []
-        for w, l, bottom, top in units:
-            low, high = resistor(cell, x, y0, w, l)
+        xs = [x0 + sum(u[0] + 0.48 for u in units[:i]) for i in range(len(units))]
+        head_y, centre = {}, []
+        for i, (w, l, bottom, top, region) in enumerate(units):
+            head_y[(i, -1)], head_y[(i, 1)] = resistor(cell, xs[i], y0, w, l)
             if bottom == "dummy":
-                rect(cell, "met1", x + 0.05, low, x + w - 0.05, high)
-                bottom = top = "VSS"
-            heads.append((x, w, low, bottom, high, top))
-            x += w + 0.48
-        self.span = max(self.span, x - 0.48)
-        line_y = {}
-        for k, net in enumerate(below):
-            line_y[(net, -1)] = snap(y0 - 0.8 - LINE * k)
-            self.line(net, line_y[(net, -1)], x0 - 0.3, x)
-        for k, net in enumerate(above):
-            line_y[(net, 1)] = snap(y0 + height + 0.8 + LINE * k)
-            self.line(net, line_y[(net, 1)], x0 - 0.3, x)
-        joined = set()
-        for i, (hx, w, low, bottom, high, top) in enumerate(heads):
-            for side, y, net in ((-1, low, bottom), (1, high, top)):
-                neighbour = heads[i + 1] if i + 1 < len(heads) else None
-                if neighbour and (neighbour[3] if side < 0 else neighbour[5]) == net \
-                        and abs((neighbour[2] if side < 0 else neighbour[4]) - y) < 0.05:
-                    rect(cell, "met1", hx + 0.3, y - 0.3, neighbour[0] + neighbour[1] - 0.3, y + 0.3)
-                    joined.update({(i, side), (i + 1, side)})
-                else:
-                    assert (net, side) in line_y or (i, side) in joined, net
-                if (net, side) in line_y:
-                    ly = line_y[(net, side)]
-                    cx = hx + w / 2
-                    rect(cell, "met1", cx - 0.16, min(y, ly) - 0.13, cx + 0.16, max(y, ly) + 0.13)
-                    rect(cell, "via1", cx - 0.075, ly - 0.075, cx + 0.075, ly + 0.075)
-        self.top = y0 + height + 0.8 + LINE * max(len(above) - 1, 0) + 0.15
+                rect(cell, "met1", xs[i] + 0.05, head_y[(i, -1)], xs[i] + w - 0.05, head_y[(i, 1)])
+            centre.append(xs[i] + w / 2)
+        self.span = max(self.span, xs[-1] + units[-1][0])
 
-    def caps(self, caps, space=1.5, gap=3.0):
-        """A row of MIM capacitors, each (size, top net, bottom net) and optionally its x; met3
-        strips take every plate down or up to its met2 line.
-        """
+        # neighbours join on met1, others on a met2 track over the heads between
+        for net, end in joined:
+            slots = places[(net, end)]
+            for i, k in zip(slots, slots[1:]):
+                y = head_y[(i, end)]
+                if k == i + 1:
+                    rect(cell, "met1", xs[i] + 0.3, y - 0.3, xs[k] + units[k][0] - 0.3, y + 0.3)
+                    continue
+                y += TRACK[side(net)]
+                for j in (i, k):
+                    rect(cell, "via1", centre[j] - 0.075, y - 0.075, centre[j] + 0.075, y + 0.075)
+                rect(cell, "met2", centre[i] - 0.16, y - 0.15, centre[k] + 0.16, y + 0.15)
+
+        # lines; a net listed twice is drawn again across the whole row as a shield
+        line_y, reach = {}, {}
+        for end in (-1, 1):
+            for k, net in enumerate(lines[end]):
+                y = snap(y0 - 0.8 - LINE * k if end < 0 else y0 + height + 0.8 + LINE * k)
+                reach[(net, y)] = (centre[0], centre[-1]) if (net, end) in line_y else None
+                line_y.setdefault((net, end), y)
+        for (i, end), net in heads.items():
+            if (net, end) in joined:
+                continue
+            ly, hy, cx = line_y[(net, end)], head_y[(i, end)], centre[i]
+            rect(cell, "met1", cx - 0.16, min(ly, hy) - 0.13, cx + 0.16, max(ly, hy) + 0.13)
+            rect(cell, "via1", cx - 0.075, ly - 0.075, cx + 0.075, ly + 0.075)
+            low, high = reach[(net, ly)] or (cx, cx)
+            reach[(net, ly)] = (min(low, cx), max(high, cx))
+        for (net, y), span in reach.items():
+            low, high = span or (centre[0], centre[-1])
+            self.line(net, y, low - 0.5, high + 0.5)
+        self.top = y0 + height + 0.8 + LINE * max(len(lines[1]) - 1, 0) + 0.15
+
+    def caps(self, caps, space=1.5):
+        # MIM capacitors of (size, top net, bottom net, x); met3 strips take each plate to its met2 line
         cell = self.cell
         bottoms = list(dict.fromkeys(c[2] for c in caps))
         tops = list(dict.fromkeys(c[1] for c in caps))
@@ -352,9 +355,7 @@ class Block:
         top_lines = [snap(y0 + height + 2.8 + LINE * k) for k in range(len(tops))]
         bottom_lines = [snap(y0 - 0.8 - LINE * k) for k in range(len(bottoms))]
         reach = {}
-        x = 0.0
-        for size, top, bottom, *place in caps:
-            x = place[0] if place else x
+        for size, top, bottom, x in caps:
             mim(cell, x, y0, size)
             ly = bottom_lines[bottoms.index(bottom)]
             rect(cell, "met3", x + 1.0, ly - 0.25, x + 1.5, y0)
@@ -369,7 +370,6 @@ class Block:
                 low, high = reach.get(net, (px, px))
                 reach[net] = (min(low, px), max(high, px))
             self.span = max(self.span, x + size)
-            x += size + gap
         for nets, ys in ((bottoms, bottom_lines), (tops, top_lines)):
             for net, y in zip(nets, ys):
                 self.line(net, y, reach[net][0] - 0.5, reach[net][1] + 0.5)
@@ -377,15 +377,16 @@ class Block:
         return y0
 
     def taps(self, kind, net, space=0.6, x0=0.0, x1=None):
-        """Tap strip across the block, drawn once the widest band is known."""
+        # drawn once the widest band is known
         self.pending.append((kind, net, self.top + space, x0, x1))
         self.top += space + 0.41
 
     def well(self, bottom, x0=-0.5, x1=None):
         self.wells.append((bottom, self.top, x0, x1))
 
-    def trunks(self, order, ports, start=None):
-        """Extends every line to its net's trunk; nets with one line and no port keep none."""
+    def trunks(self, order, ports, start=None, low=-0.5):
+        # every line reaches its net's trunk; a net of one line and no port keeps none. Ports reach
+        # down to low, where the core meets them; with low None all trunks start at their lowest line.
         for kind, net, y0, x0, x1 in self.pending:
             x1 = self.span if x1 is None else x1
             tap(self.cell, kind, x0, y0, x1, y0 + 0.41)
@@ -403,7 +404,7 @@ class Block:
         assert not missing, missing
         start = self.right + 1.0 if start is None else start
         self.trunk_x = {net: snap(start + i * TRUNK) for i, net in enumerate(needed)}
-        bottom = -0.5
+        bottom = {}
         for net, y, x0, x1, layer, width in self.lines:
             if net in self.trunk_x:
                 tx = self.trunk_x[net]
@@ -411,10 +412,12 @@ class Block:
                     rect(self.cell, layer, x1 - 0.3, y - width / 2, tx + 0.185, y + width / 2)
                 elif tx < x0 + 0.3:
                     rect(self.cell, layer, tx - 0.185, y - width / 2, x0 + 0.3, y + width / 2)
-                cut = "via2" if layer == "met2" else "via3"
-                rect(self.cell, cut, tx - 0.1, y - 0.1, tx + 0.1, y + 0.1)
+                rect(self.cell, "via2" if layer == "met2" else "via3", tx - 0.1, y - 0.1, tx + 0.1, y + 0.1)
+                bottom[net] = min(bottom.get(net, y), y - 0.5)
         for net, tx in self.trunk_x.items():
-            rect(self.cell, "met3", tx - 0.2, bottom, tx + 0.2, self.top + 0.5)
+            if low is not None and net in ports:
+                bottom[net] = low
+            rect(self.cell, "met3", tx - 0.2, bottom[net], tx + 0.2, self.top + 0.5)
             if net in ports:
                 label(self.cell, net, "met3", tx, self.top + 0.3)
         self.ports = [n for n in needed if n in ports]
@@ -532,10 +535,8 @@ def comparator_low():
 # op-amp
 
 def pair_row(first):
-    """One row of the input pair: 30 fingers a side in drain-sharing couples, the sides alternating.
-
-    Fingers of 25 um, half the schematic's, keep the middle of each row within 15 um of a well tap.
-    """
+    # 30 fingers a side in drain-sharing couples, the sides alternating; fingers of 25 um, half the
+    # schematic's, keep the middle of each row within 15 um of a well tap
     gates, strips = ["dummy"], ["tail", "tail"]
     for k in range(30):
         net, drain = (("INM", "fold_inm"), ("INP", "fold_inp"))[(k + first) % 2]
@@ -570,14 +571,12 @@ def opamp():
     # poly resistors, the sink chain alternating its heads
     node = ["replica"] + [f"r{k}" for k in range(1, 17)] + ["VSS"]
     sink = [(2, 53.5, node[k], node[k - 1]) if k % 2 else (2, 53.5, node[k - 1], node[k]) for k in range(1, 18)]
-    block.resistors([(2, 53.5, "dummy", "")] + sink + [(2, 53.5, "dummy", ""),
-                     (2, 53.5, "fold_inm", "VSS"), (2, 53.5, "fold_inp", "VSS"), (2, 53.5, "dummy", ""),
-                     (1, 44.94, "dummy", ""), (1, 44.94, "top_inm", "VDD"), (1, 44.94, "top_inp", "VDD"),
-                     (1, 44.94, "dummy", ""), (1, 20, "miller_p", "drive_p"), (1, 20, "miller_n", "drive_n"),
-                     (1, 20, "dummy", "")],
-                    ["fold_inm", "fold_inp", "top_inm", "top_inp", "miller_p", "miller_n", "VSS"],
-                    ["replica", "VDD", "drive_p", "drive_n", "VSS"])
-    block.caps([(30, "OUT", "miller_p"), (30, "OUT", "miller_n")])
+    units = ([(2, 53.5, "dummy", "")] + sink + [(2, 53.5, "dummy", ""), (2, 53.5, "fold_inm", "VSS"),
+             (2, 53.5, "fold_inp", "VSS"), (2, 53.5, "dummy", ""), (1, 44.94, "dummy", ""), (1, 44.94, "top_inm", "VDD"),
+             (1, 44.94, "top_inp", "VDD"), (1, 44.94, "dummy", ""), (1, 20, "miller_p", "drive_p"),
+             (1, 20, "miller_n", "drive_n"), (1, 20, "dummy", "")])
+    block.row([unit + (0,) for unit in units], internal=node[1:-1])
+    block.caps([(30, "OUT", "miller_p", 0.0), (30, "OUT", "miller_n", 33.0)])
 
     well = block.top + 1.5
     block.taps("n", "VDD", space=2.5)
@@ -624,39 +623,28 @@ def opamp():
 
 # window
 
-# unit counts of the window network, in 20 k units of 1.41 by 85.64 um; a negative count is parallel units
+# unit counts of the window network in 20 k units of 1.41 by 85.64 um; a negative count is units in parallel
 UNIT_W, UNIT_L = 1.41, 85.64
 SIDE_RESISTORS = [
-    ("ri", "in", "sum", 2),
-    ("rf", "out", "sum", 4),
-    ("rt", "VTM", "sum", 1),
-    ("rz", "mid", "VSS", -2),
-    ("rx", "out", "xown", 20),
-    ("rxt", "xown", "VTM", 5),
-    ("ra", "vc", "u", 2),
-    ("rb", "xsel", "u", 16),
-    ("rr_top", "VDD", "ref", 1),
-    ("rr_bottom", "ref", "VSS", 1),
+    ("ri", "in", "sum", 2), ("rf", "out", "sum", 4), ("rt", "VTM", "sum", 1), ("rz", "mid", "VSS", -2),
+    ("rx", "out", "xown", 20), ("rxt", "xown", "VTM", 5), ("ra", "vc", "u", 2), ("rb", "xsel", "u", 16),
+    ("rr_top", "VDD", "ref", 1), ("rr_bottom", "ref", "VSS", 1),
 ]
 SHARED_RESISTORS = [
-    ("rv_top", "VDD", "VREF", 10),
-    ("rv_bottom", "VREF", "VSS", 10),
-    ("rtm", "VBAT", "NTM", 32),
-    ("rtg", "NTM", "VSS", 32),
-    ("rtf", "NTM", "VTM", 4),
-    ("rh_bat", "VBAT", "th5", 25),
-    ("rh_vdd", "VDD", "THH", 5),
-    ("rh_gnd", "THH", "th8", 5),
-    ("rl_vdd", "VDD", "THL", 55),
-    ("rl_gnd", "THL", "VSS", 11),
+    ("rv_top", "VDD", "VREF", 10), ("rv_bottom", "VREF", "VSS", 10), ("rtm", "VBAT", "NTM", 32),
+    ("rtg", "NTM", "VSS", 32), ("rtf", "NTM", "VTM", 4), ("rh_bat", "VBAT", "th5", 25), ("rh_bat_rest", "th5", "THH", 3),
+    ("rh_vdd", "VDD", "THH", 5), ("rh_gnd", "THH", "th8", 5), ("rh_gnd_rest", "th8", "VSS", 2),
+    ("rl_vtm", "VTM", "THL", 4), ("rl_vdd", "VDD", "THL", 55), ("rl_gnd", "THL", "VSS", 11),
 ]
-# threshold resistors that are no whole number of units, drawn in equal pieces of their length at the
-# ends of the array, the first two on the left
-ODD_RESISTORS = [("rh_odd", "th5", "THH", 215.90, 3), ("rh_gnd_odd", "th8", "VSS", 95.28, 2),
-                 ("rl_odd", "VTM", "THL", 297.32, 4)]
-# integrator capacitor halves of each side: top plate, bottom plate and units of CI_UNIT um
-CI_UNIT = 68.77
-CI_HALVES = [("mid", "sum", 8), ("vc", "mid", 8)]
+# the threshold resistors that are no whole number of units, drawn in pieces of the schematic's length
+PIECES = {"rh_bat_rest": 71.15, "rh_gnd_rest": 47.02, "rl_vtm": 73.41}
+
+# integrator capacitors: every unit's bottom plate is the junction mid, the top plates of a column's rows
+# bottom up are below; the columns' sides are placed for a common centroid
+CI_UNIT = 64.88
+CI_ROWS = ["vc", "sum", "sum", "vc"]
+CI_COLUMNS = "pmmpmppm"
+HALO = 9.0          # past Magic's 8 um side halo, so that no coupling is extracted
 SIDE_CAPS = [(70.56, "ref", "VSS"), (6.92, "out", "xown"), (14.0, "xown", "VTM"), (22.21, "vc", "u"), (7.76, "xsel", "u")]
 SHARED_CAPS = [(70.56, "VREF", "VSS"), (44.57, "THH", "VSS"), (70.56, "NTM", "VTM"), (44.57, "THL", "VSS")]
 SIDES = {
@@ -664,6 +652,7 @@ SIDES = {
     "m": {"in": "INP", "out": "OUTM", "sum": "SM", "vc": "VCM", "u": "UM", "xown": "XM", "xother": "XP", "ref": "VREFM"},
 }
 OTHER = {"p": "m", "m": "p", "g": "g"}
+OWN = {net: side for side in "pm" for key, net in SIDES[side].items() if key != "xother"}
 
 
 def side_net(net, side):
@@ -672,218 +661,148 @@ def side_net(net, side):
     return SIDES[side].get(net, f"{net}_{side}")
 
 
-def array_slots():
-    """Left half interleaves the sides unit by unit, the right half is its mirror with the sides
-    exchanged, and odd units sit in the middle, so that every resistor has its centroid there."""
-    left, middle = [], []
+def side_of(net):
+    return OWN.get(net) or next((s for s in "pm" if net.endswith("_" + s) or f"_{s}_" in net), "g")
+
+
+def array_units():
+    # each side resistor ABBA over the left half, with a shared unit wherever the side changes; the right
+    # half mirrors the left with the sides exchanged, and the odd units sit in the middle
+    sides, middle, shared, shared_middle = [], [], [], []
     for name, a, b, count in SIDE_RESISTORS:
-        left += [(name, "p"), (name, "m")] * (abs(count) // 2)
+        sides += [(name, side) for side in ("pmmp" * abs(count))[:abs(count) // 2 * 2]]
         middle += [(name, "p")] * (abs(count) % 2)
-    shared_middle = []
     for name, a, b, count in SHARED_RESISTORS:
-        left += [(name, "g")] * (count // 2)
+        shared += [(name, "g")] * (count // 2)
         shared_middle += [(name, "g")] * (count % 2)
+    left = []
+    for slot in sides:
+        if left and left[-1][1] not in ("g", slot[1]):
+            left.append(shared.pop(0))
+        left.append(slot)
     mirror = lambda slots: [(name, OTHER[side]) for name, side in reversed(slots)]
-    centre = middle + shared_middle + mirror(middle)
-    right = mirror(left)
-    odd_left = [(name, "g") for name, a, b, length, count in ODD_RESISTORS[:2] for k in range(count)]
-    odd_right = [(name, "g") for name, a, b, length, count in ODD_RESISTORS[2:] for k in range(count)]
-    pad = len(odd_left) - len(odd_right)
-    odd_left = [("dummy", "g")] * max(-pad, 0) + odd_left
-    odd_right = odd_right + [("dummy", "g")] * max(pad, 0)
-    dummies = [("dummy", "g")] * 2
-    parts = [dummies + odd_left, left, centre, right, odd_right + dummies]
-    regions = [k for k, part in enumerate(parts) for slot in part]
-    return [slot for part in parts for slot in part], regions
+    parts = [[("dummy", "g")] * 2, left + shared, middle + shared_middle + mirror(middle), mirror(left + shared),
+             [("dummy", "g")] * 2]
+    slots = [(slot, region) for region, part in enumerate(parts) for slot in part]
 
-
-def resistor_array(block, centre_x, space=1.0):
-    """The shared array of window units: heads joined on met2 tracks within a half, met2 lines
-    outside the array for the ends of each resistor and for the nodes that cross the middle."""
-    cell = block.cell
-    slots, regions = array_slots()
-    pitch = UNIT_W + 0.48
-    x0 = snap(centre_x - (len(slots) * pitch - 0.48) / 2)
+    # series units alternate their heads, so that each node is joined on one side of the row
     table = {name: (a, b, count) for name, a, b, count in SIDE_RESISTORS + SHARED_RESISTORS}
-    table.update({name: (a, b, count) for name, a, b, length, count in ODD_RESISTORS})
-    lengths = [UNIT_L] * len(slots)
-    for name, a, b, length, count in ODD_RESISTORS:
-        piece = snap(length / count)
-        places = [i for i, slot in enumerate(slots) if slot[0] == name]
-        for j, i in enumerate(places):
-            lengths[i] = piece if j < count - 1 else snap(length - (count - 1) * piece)
-    positions = {}
-    for i, (name, side) in enumerate(slots):
-        positions.setdefault((name, side), []).append(i)
-
-    heads = {}          # slot, side of the head -> net
-    joins = []          # (slot, slot, head side, track)
-    for (name, side), places in positions.items():
+    places, heads, internal = {}, {}, []
+    for i, (slot, region) in enumerate(slots):
+        places.setdefault(slot, []).append(i)
+    for (name, side), indices in places.items():
         if name == "dummy":
             continue
         a, b, count = table[name]
-        a, b = side_net(a, side), side_net(b, side)
+        nodes = [side_net(a, side)] + [f"{name}_{side}_{k}" for k in range(1, len(indices))] + [side_net(b, side)]
         if count < 0:
-            for i in places:
-                heads[(i, -1)], heads[(i, 1)] = a, b
-            continue
-        nodes = [a] + [f"{name}_{side}_{k}" for k in range(1, len(places))] + [b]
-        for j, i in enumerate(places):
-            heads[(i, -1 if j % 2 == 0 else 1)] = nodes[j]
-            heads[(i, 1 if j % 2 == 0 else -1)] = nodes[j + 1]
-        track = {"p": 0.6, "m": -0.6, "g": 0.0}[side]
-        for j in range(len(places) - 1):
-            i, k = places[j], places[j + 1]
-            if regions[i] == regions[k]:
-                joins.append((i, k, 1 if j % 2 == 0 else -1, track))
-                del heads[(i, 1 if j % 2 == 0 else -1)], heads[(k, 1 if j % 2 == 0 else -1)]
-    for i, (name, side) in enumerate(slots):
-        if name == "dummy":
-            heads[(i, -1)] = "VSS"
-
-    below = list(dict.fromkeys(net for (i, s), net in sorted(heads.items()) if s < 0))
-    above = list(dict.fromkeys(net for (i, s), net in sorted(heads.items()) if s > 0))
-    y0 = block.top + space + 0.8 + LINE * len(below)
-    height = UNIT_L + 2 * HEAD
-    head_y = [{-1: y0 + 1.05, 1: y0 + l + 2 * HEAD - 1.05} for l in lengths]
-    centres = []
-    for i, (name, side) in enumerate(slots):
-        x = x0 + i * pitch
-        low, high = resistor(cell, x, y0, UNIT_W, lengths[i])
-        if name == "dummy":
-            rect(cell, "met1", x + 0.05, low, x + UNIT_W - 0.05, high)
-        centres.append(x + UNIT_W / 2)
-    for i, k, side, track in joins:
-        y = head_y[i][side] + track
-        for j in (i, k):
-            rect(cell, "via1", centres[j] - 0.075, y - 0.075, centres[j] + 0.075, y + 0.075)
-        rect(cell, "met2", centres[i] - 0.16, y - 0.15, centres[k] + 0.16, y + 0.15)
-    line_y = {(net, -1): snap(y0 - 0.8 - LINE * k) for k, net in enumerate(below)}
-    line_y.update({(net, 1): snap(y0 + height + 0.8 + LINE * k) for k, net in enumerate(above)})
-    reach = {}
-    for (i, side), net in heads.items():
-        ly = line_y[(net, side)]
-        cx = centres[i]
-        rect(cell, "met1", cx - 0.16, min(ly, head_y[i][side]) - 0.13, cx + 0.16, max(ly, head_y[i][side]) + 0.13)
-        rect(cell, "via1", cx - 0.075, ly - 0.075, cx + 0.075, ly + 0.075)
-        low, high = reach.get((net, side), (cx, cx))
-        reach[(net, side)] = (min(low, cx), max(high, cx))
-    for (net, side), y in line_y.items():
-        block.line(net, y, reach[(net, side)][0] - 0.5, reach[(net, side)][1] + 0.5)
-    block.top = y0 + height + 0.8 + LINE * max(len(above) - 1, 0) + 0.15
-
-
-def ci_columns():
-    """Halves of the left columns, top row first: each holds one unit of a half for each side."""
-    pairs = []
-    for half, (top, bottom, units) in enumerate(CI_HALVES):
-        assert units % 2 == 0
-        pairs += [(k + 0.5) / (units // 2) for k in range(units // 2)]
-    order = sorted(range(len(pairs)), key=lambda k: pairs[k])
-    kinds = [0 if k < CI_HALVES[0][2] // 2 else 1 for k in order]
-    assert len(kinds) % 2 == 0
-    return [kinds[c:c + 2] if c // 2 % 2 == 0 else kinds[c:c + 2][::-1] for c in range(0, len(kinds), 2)]
-
-
-def mim_array(block, centre_x, gap):
-    """Both integrators' capacitor halves in one array of four rows, the right half the mirror of the
-    left with the sides exchanged, each column holding a unit of each side in every half it carries.
-    Bottom plates reach met2 lines under each column through a tab below the plate, top plates reach
-    met5 lines over it."""
-    cell = block.cell
-    size = CI_UNIT
-    pitch_x, pitch_y = size + 2.0, size + 3.4
-    bottoms = [f"{h[1]}_{side}" for side in "pm" for h in CI_HALVES]
-    tops = [f"{h[0]}_{side}" for side in "pm" for h in CI_HALVES]
-    under = [8.0, 24.0, size - 24.0, size - 8.0]
-    over = [13.0, 29.0, size - 29.0, size - 13.0]
-    swap = lambda net: net[:-1] + OTHER[net[-1]]
-    y_base = block.top + 2.0
-    lines = {}
-    left = ci_columns()
-    count = len(left)
-    for column in range(2 * count):
-        flip = column >= count
-        halves = left[column] if not flip else left[2 * count - 1 - column]
-        x = centre_x - gap / 2 - (count - column) * pitch_x + 2.0 if not flip else centre_x + gap / 2 + (column - count) * pitch_x
-        for row in range(4):
-            side = "p" if (row % 2 == 0) != flip else "m"
-            top, bottom = (f"{net}_{side}" for net in CI_HALVES[halves[row // 2]][:2])
-            y = y_base + 1.4 + row * pitch_y
-            mim(cell, x, y, size, step=6.0)
-            rect(cell, "met3", x - 0.14, y - 1.4, x + size + 0.14, y)
-            ux = x + (size - under[bottoms.index(swap(bottom))] if flip else under[bottoms.index(bottom)])
-            rect(cell, "via2", ux - 0.1, y - 0.87, ux + 0.1, y - 0.67)
-            lines.setdefault(("met2", bottom, ux), []).append(y - 0.77)
-            ox = x + (size - over[tops.index(swap(top))] if flip else over[tops.index(top)])
-            rect(cell, "via4", ox - 0.4, y + size / 2 - 0.4, ox + 0.4, y + size / 2 + 0.4)
-            lines.setdefault(("met5", top, ox), []).append(y + size / 2)
-    array_top = y_base + 1.4 + 3 * pitch_y + size
-    buses = list(dict.fromkeys(bottoms[:2] + tops[:2])) + list(dict.fromkeys(tops[3:1:-1] + bottoms[3:1:-1]))
-    bus_y = {net: snap(array_top + 2.5 + 1.5 * k) for k, net in enumerate(buses)}
-    reach = {}
-    for (layer, net, x), ys in lines.items():
-        top = bus_y[net]
-        if layer == "met2":
-            rect(cell, "met2", x - 0.15, min(ys) - 0.25, x + 0.15, top)
-            via(cell, x, top, "met2", "met4")
+            nodes = [nodes[0], nodes[-1]] * len(indices)
         else:
-            rect(cell, "met5", x - 0.8, min(ys) - 0.8, x + 0.8, top + 0.8)
-            rect(cell, "via4", x - 0.4, top - 0.4, x + 0.4, top + 0.4)
-        low, high = reach.get(net, (x, x))
-        reach[net] = (min(low, x), max(high, x))
-    for net, y in bus_y.items():
-        block.line(side_net(net.split("_")[0], net.split("_")[1]), y, reach[net][0] - 1.0, reach[net][1] + 1.0,
-                   layer="met4", width=1.2)
-    block.top = max(bus_y.values()) + 0.6
+            internal += nodes[1:-1]
+        for j, i in enumerate(indices):
+            heads[i] = (nodes[j], nodes[j + 1]) if j % 2 == 0 or count < 0 else (nodes[j + 1], nodes[j])
+    units = [(UNIT_W, PIECES.get(name, UNIT_L), *heads.get(i, ("dummy", "")), region)
+             for i, ((name, side), region) in enumerate(slots)]
+    return units, internal
+
+
+def window_order(nets, end):
+    # the two sides' lines apart, with a VSS line between and one more outside the top row
+    group = {side: [net for net in nets if side_of(net) == side and net != "VSS"] for side in "pgm"}
+    if end < 0:
+        return group["m"] + group["g"] + ["VSS"] + group["p"]
+    return group["p"] + ["VSS"] + group["g"] + group["m"] + ["VSS"]
+
+
+def mim_array(block, centre, gap):
+    # each column holds one side on one met3 sheet of mid; p columns reach their met4 buses above the
+    # array and m columns below it, each beyond the halo of the other side's plates
+    cell, size = block.cell, CI_UNIT
+    pitch_x, pitch_y = size + 3.6, size + 2.0
+    half = len(CI_COLUMNS) // 2
+    xs = [centre - gap / 2 - size - (half - 1 - c) * pitch_x if c < half else centre + gap / 2 + (c - half) * pitch_x
+          for c in range(2 * half)]
+    nets = ["mid", "vc", "sum"]
+    buses = {"m": {net: snap(block.top + 1.5 + 2.0 * k) for k, net in enumerate(nets)}}
+    y0 = snap(buses["m"]["sum"] + 0.6 + HALO)
+    top = y0 + 3 * pitch_y + size
+    buses["p"] = {net: snap(top + HALO + 0.6 + 2.0 * k) for k, net in enumerate(nets)}
+    shield_y = snap(y0 - 3.0)
+    reach = {}
+    for c, side in enumerate(CI_COLUMNS):
+        x = xs[c]
+        for r in range(4):
+            mim(cell, x, y0 + r * pitch_y, size, step=6.0)
+        rect(cell, "met3", x - 0.14, y0 - 0.14, x + size + 0.14, top + 0.14)
+        sums = [r for r, net in enumerate(CI_ROWS) if net == "sum"]
+        rect(cell, "met4", x + 0.1, y0 + sums[0] * pitch_y + 1.0, x + size - 0.1, y0 + sums[-1] * pitch_y + size - 1.0)
+        for k, net in enumerate(nets):
+            bx, by = x + (0.2 + 0.3 * k) * size, buses[side][net]
+            if net == "mid":
+                edge = top if side == "p" else y0
+                rect(cell, "met3", bx - 0.5, min(edge, by - 0.6), bx + 0.5, max(edge, by + 0.6))
+                rect(cell, "via3", bx - 0.1, by - 0.1, bx + 0.1, by + 0.1)
+            else:
+                ends = [y0 + r * pitch_y + size / 2 for r, n in enumerate(CI_ROWS) if n == net] + [by]
+                for y in ends:
+                    rect(cell, "via4", bx - 0.4, y - 0.4, bx + 0.4, y + 0.4)
+                rect(cell, "met5", bx - 0.8, min(ends) - 0.8, bx + 0.8, max(ends) + 0.8)
+            low, high = reach.get((net, side), (bx, bx))
+            reach[(net, side)] = (min(low, bx), max(high, bx))
+
+        # VSS shields between columns of opposite sides
+        if c + 1 < len(CI_COLUMNS) and c + 1 != half and CI_COLUMNS[c + 1] != side:
+            sx = x + size + 1.8
+            for layer in ("met3", "met4"):
+                rect(cell, layer, sx - 0.3, shield_y, sx + 0.3, top + 0.5)
+            via(cell, sx, shield_y + 0.3, "met2", "met4")
+    block.line("VSS", shield_y + 0.3, xs[0], xs[-1] + size)
+    for (net, side), (low, high) in reach.items():
+        block.line(side_net(net, side), buses[side][net], low - 1.0, high + 1.0, layer="met4", width=1.2)
+    block.top = buses["p"]["sum"] + 0.6
 
 
 def window():
     block = Block("window")
-    trunks = (["INN", "OUTP", "VREFP", "SP", "VCP", "UP", "xsel_p", "mid_p", "XM"]
-              + ["VDD", "VSS", "VBAT", "VREF", "NTM", "VTM", "THH", "THL", "th5", "th8", "SYNC_OFF", "SYNC_ON"]
-              + ["XP", "mid_m", "xsel_m", "UM", "VCM", "SM", "VREFM", "OUTM", "INP"])
+    own = {"p": ["INN", "OUTP", "VREFP", "SP", "VCP", "UP", "xsel_p", "mid_p", "XP"],
+           "m": ["XM", "mid_m", "xsel_m", "UM", "VCM", "SM", "VREFM", "OUTM", "INP"]}
+    shared = ["VDD", "VSS", "VBAT", "VREF", "NTM", "VTM", "THH", "THL", "th5", "th8", "SYNC_OFF", "SYNC_ON"]
+    trunks = own["p"] + shared + own["m"]
     gap = len(trunks) * TRUNK + 4.0
-    centre = snap(len(ci_columns()) * (CI_UNIT + 2.0) + gap / 2)
-    block.centre = centre
+    centre = block.centre = snap(len(CI_COLUMNS) // 2 * (CI_UNIT + 3.6) + gap / 2)
     mim_array(block, centre, gap)
-    resistor_array(block, centre)
+    units, internal = array_units()
+    block.row(units, internal, window_order, side_of, x0=snap(centre - sum(u[0] + 0.48 for u in units) / 2 + 0.24))
 
     # small capacitors, each side's outside the shared ones
     row = []
     x = centre - gap / 2
     for k, (size, top, bottom) in enumerate(SHARED_CAPS[:2] + SIDE_CAPS):
         x -= size + 3.0
-        if k < 2:
-            pair = [(top, bottom), SHARED_CAPS[2 + k][1:]]
-        else:
-            pair = [(side_net(top, side), side_net(bottom, side)) for side in "pm"]
+        pair = [(top, bottom), SHARED_CAPS[2 + k][1:]] if k < 2 else [(side_net(top, s), side_net(bottom, s)) for s in "pm"]
         row.append((size, *pair[0], snap(x)))
         row.append((size, *pair[1], snap(2 * centre - x - size)))
     plates = block.caps(row)
 
-    # coupling select gates and the inverter over the trunks, between the shared capacitors
+    # coupling select gates and the inverter over the trunks, between the shared capacitors; each side's
+    # pair in a band of its own, with the rail between the two sides' lines
     top, block.top = block.top, plates
-    islands = [("nfet", 1, 0.15, ["SYNC_ON"], ["XM", "xsel_p"], ()), ("nfet", 1, 0.15, ["SYNC_OFF"], ["xsel_p", "XP"], ()),
-               ("nfet", 0.5, 0.15, ["SYNC_OFF"], ["SYNC_ON", "VSS"], ()),
-               ("nfet", 1, 0.15, ["SYNC_OFF"], ["XM", "xsel_m"], ()), ("nfet", 1, 0.15, ["SYNC_ON"], ["xsel_m", "XP"], ())]
     x0 = snap(centre - 8.0)
-    block.taps("p", "VSS", space=1.5, x0=x0, x1=x0 + 16.0)
-    block.band(islands, ["XM", "xsel_p", "XP", "xsel_m", "SYNC_ON", "VSS"], x0=x0, gap=2.0)
-    block.taps("p", "VSS", x0=x0, x1=x0 + 16.0)
-    well = block.top + 1.0
-    block.taps("n", "VDD", space=1.4, x0=x0, x1=x0 + 16.0)
-    islands = [("pfet", 2, 0.15, ["SYNC_OFF"], ["XM", "xsel_p"], ()), ("pfet", 2, 0.15, ["SYNC_ON"], ["xsel_p", "XP"], ()),
-               ("pfet", 1, 0.15, ["SYNC_OFF"], ["SYNC_ON", "VDD"], ()),
-               ("pfet", 2, 0.15, ["SYNC_ON"], ["XM", "xsel_m"], ()), ("pfet", 2, 0.15, ["SYNC_OFF"], ["xsel_m", "XP"], ())]
-    block.band(islands, ["XM", "xsel_p", "XP", "xsel_m", "SYNC_ON", "VDD"], x0=x0, gap=2.0)
-    block.taps("n", "VDD", x0=x0, x1=x0 + 16.0)
+    for kind, rail, width, on, off in (("nfet", "VSS", 1, "SYNC_ON", "SYNC_OFF"), ("pfet", "VDD", 2, "SYNC_OFF", "SYNC_ON")):
+        tap = "p" if kind == "nfet" else "n"
+        well = block.top + 1.0
+        block.taps(tap, rail, space=1.5 if kind == "nfet" else 1.4, x0=x0, x1=x0 + 16.0)
+        block.band([(kind, width, 0.15, [on, off], ["XM", "xsel_p", "XP"], ())], ["XM", rail, "xsel_p", "XP"], x0=x0)
+        block.band([(kind, width, 0.15, [off, on], ["XM", "xsel_m", "XP"], ())], ["XP", rail, "XM", "xsel_m"], x0=x0)
+        block.band([(kind, width / 2, 0.15, ["SYNC_OFF"], ["SYNC_ON", rail], ())], ["SYNC_ON", rail], x0=x0)
+        block.taps(tap, rail, x0=x0, x1=x0 + 16.0)
     block.top += 0.5
     block.well(well, x0=x0 - 0.5, x1=x0 + 16.5)
     assert block.top < top - 4.0
     block.top = top
-    block.trunks(trunks, ["INP", "INN", "OUTP", "OUTM", "VBAT", "VDD", "VSS", "SYNC_OFF", "SP", "VCP", "UP", "SM", "VCM",
-                          "UM", "THH", "THL", "VREF", "VREFP", "VREFM", "VTM", "NTM"], start=snap(centre - (len(trunks) - 1) * TRUNK / 2))
+    ports = ["INP", "INN", "OUTP", "OUTM", "VBAT", "VDD", "VSS", "SYNC_OFF", "SP", "VCP", "UP", "SM", "VCM", "UM", "THH",
+             "THL", "VREF", "VREFP", "VREFM", "VTM", "NTM"]
+    block.trunks(trunks, ports, start=snap(centre - (len(trunks) - 1) * TRUNK / 2), low=None)
     return block
 
 
@@ -911,7 +830,7 @@ SUPPLY = 2.0
 
 
 def core(blocks):
-    """The window below, the blocks in one row above it and a channel of met4 tracks between."""
+    # the window below, the blocks in one row above it and a channel of met4 tracks between
     cell = gdstk.Cell("core")
     window = blocks["window"]
     cell.add(gdstk.Reference(window.cell))

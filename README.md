@@ -86,6 +86,9 @@ and ss_cold and prints the time to lock (`recovery_us`), and `make blocks` runs 
 at the typical corner. A single bench at one corner runs with
 `signoff sim signoff/samtern.toml BENCH --corner tt`. `make layout` draws the modulator core and
 its blocks into build/gds/, and `make picture` remakes doc/core_layout.png from the drawn core.
+After `make extract`, `python3 layout/couplings.py build/extracted/core.spice` lists the largest
+capacitances between nets of side p and nets of side m, which must stay small for the loops to run free
+with SYNC_OFF high.
 
 ## Layout of the project
 
@@ -97,7 +100,7 @@ its blocks into build/gds/, and `make picture` remakes doc/core_layout.png from 
 | rtl/ | the test-mode logic and its d_cosim wrapper |
 | model/ | the behavioural model of the coupled loops |
 | tools/ | the gm/ID and delay table generator |
-| layout/ | the gdstk script that draws the modulator core, and the script of its picture |
+| layout/ | the gdstk script that draws the modulator core, the scripts of its picture, its reduction for simulation and its list of couplings between the sides |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design review, design notes |
 | tests/ | pytest tests, tests/faults/ the planted faults |

@@ -1,5 +1,8 @@
 import math
 import os
+from collections import Counter
+from itertools import groupby
+from types import SimpleNamespace
 
 import gdstk
 
@@ -75,19 +78,13 @@ LINE = 0.44        # pitch of met2 lines
 IMPLANT = {"nfet": "nsdm", "pfet": "psdm"}
 
 
-class Island:
-    pass
-
-
 def mos(cell, x0, y0, kind, w, l, gates, strips, bottom=()):
     # gates[i] lies between strips[i] and strips[i + 1]; gates in bottom take their bars below the island
     assert len(strips) == len(gates) + 1
-    island = Island()
-    island.w, island.l, island.strips = w, l, strips
+    island = SimpleNamespace(w=w, l=l, strips=strips, x0=x0, y0=y0)
     island.gate_x = [x0 + END + i * (l + SD) for i in range(len(gates))]
     island.strip_x = [x0 + 0.145] + [x + l + SD / 2 for x in island.gate_x[:-1]] + [island.gate_x[-1] + l + 0.17]
-    x1 = island.gate_x[-1] + l + END
-    island.x0, island.x1, island.y0 = x0, x1, y0
+    x1 = island.x1 = island.gate_x[-1] + l + END
     rect(cell, "diff", x0, y0, x1, y0 + w)
     rect(cell, IMPLANT[kind.split("_")[0]], x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
     if kind.endswith("lvt"):
@@ -96,15 +93,9 @@ def mos(cell, x0, y0, kind, w, l, gates, strips, bottom=()):
     # bars join runs of equal gate nets on one side
     island.bars = []
     for side in (1, -1):
-        run = []
-        for i, net in enumerate(gates + ["end"]):
-            if net != "end" and (net == "dummy" or (net in bottom) != (side < 0)):
-                continue
-            if run and (net != gates[run[0]]):
-                island.bars.append((gates[run[0]], side, run))
-                run = []
-            if net != "end":
-                run.append(i)
+        own = [(i, net) for i, net in enumerate(gates) if net != "dummy" and (net in bottom) == (side < 0)]
+        for net, run in groupby(own, key=lambda item: item[1]):
+            island.bars.append((net, side, [i for i, _ in run]))
     for net, side, run in island.bars:
         left, right = island.gate_x[run[0]], island.gate_x[run[-1]] + l
         if right - left < 0.27:
@@ -144,16 +135,12 @@ def mos(cell, x0, y0, kind, w, l, gates, strips, bottom=()):
 
     # strips
     count = max(1, int((w - 0.12 + 0.17 + 1e-6) // 0.34))
-    first = y0 + w / 2 - (count * 0.34 - 0.17) / 2
     mcount = max(1, int((w - 0.12 + 0.19 + 1e-6) // 0.36))
-    mfirst = y0 + w / 2 - (mcount * 0.36 - 0.19) / 2
+    half = max(count * 0.34 - 0.01, mcount * 0.36 - 0.19) / 2
     for x in island.strip_x:
-        for j in range(count):
-            rect(cell, "licon", x - 0.085, first + j * 0.34, x + 0.085, first + j * 0.34 + 0.17)
-        rect(cell, "li", x - 0.085, min(first - 0.08, mfirst), x + 0.085,
-             max(first + count * 0.34 - 0.09, mfirst + mcount * 0.36 - 0.19))
-        for j in range(mcount):
-            rect(cell, "mcon", x - 0.085, mfirst + j * 0.36, x + 0.085, mfirst + j * 0.36 + 0.17)
+        cuts(cell, "licon", x - 0.085, y0 + 0.06, x + 0.085, y0 + w - 0.06, 0.17, 0.17)
+        cuts(cell, "mcon", x - 0.085, y0 + 0.06, x + 0.085, y0 + w - 0.06, 0.17, 0.19)
+        rect(cell, "li", x - 0.085, y0 + w / 2 - half, x + 0.085, y0 + w / 2 + half)
         rect(cell, "met1", x - 0.13, y0 - 0.22, x + 0.13, y0 + w + 0.22)
     return island
 
@@ -261,11 +248,8 @@ class Block:
                     rect(cell, "via1", sx - 0.075, y - 0.075, sx + 0.075, y + 0.075)
 
         # gate lines, one level a net on each side
-        levels = {1: [], -1: []}
-        for island in drawn:
-            for net, side, run in island.bars:
-                if net not in levels[side]:
-                    levels[side].append(net)
+        levels = {side: list(dict.fromkeys(bar[0] for island in drawn for bar in island.bars if bar[1] == side))
+                  for side in (1, -1)}
         top = y0 + w_max + 0.77
         for side in (1, -1):
             first = y0 + w_max + BAR_Y if side > 0 else y0 - BAR_Y
@@ -396,9 +380,7 @@ class Block:
             self.line(net, y, x1 - 0.2, x1 + 0.5)
         for y0, y1, x0, x1 in self.wells:
             rect(self.cell, "nwell", x0, y0, self.span + 0.5 if x1 is None else x1, y1)
-        counts = {}
-        for net, *_ in self.lines:
-            counts[net] = counts.get(net, 0) + 1
+        counts = Counter(line[0] for line in self.lines)
         needed = [n for n in order if counts.get(n, 0) > 1 or n in ports]
         missing = [n for n in counts if (counts[n] > 1 or n in ports) and n not in needed]
         assert not missing, missing
@@ -639,8 +621,8 @@ SHARED_RESISTORS = [
 # the threshold resistors that are no whole number of units, drawn in pieces of the schematic's length
 PIECES = {"rh_bat_rest": 71.15, "rh_gnd_rest": 47.02, "rl_vtm": 73.41}
 
-# integrator capacitors: every unit's bottom plate is the junction mid, the top plates of a column's rows
-# bottom up are below; the columns' sides are placed for a common centroid
+# integrator capacitor array: the top plate of each row of a column, bottom up, over bottom plates that
+# are all the junction mid, and the side of each column, so that all four halves share one centroid
 CI_UNIT = 64.88
 CI_ROWS = ["vc", "sum", "sum", "vc"]
 CI_COLUMNS = "pmmpmppm"
@@ -790,7 +772,8 @@ def window():
     x0 = snap(centre - 8.0)
     for kind, rail, width, on, off in (("nfet", "VSS", 1, "SYNC_ON", "SYNC_OFF"), ("pfet", "VDD", 2, "SYNC_OFF", "SYNC_ON")):
         tap = "p" if kind == "nfet" else "n"
-        well = block.top + 1.0
+        if kind == "pfet":
+            well = block.top + 1.0
         block.taps(tap, rail, space=1.5 if kind == "nfet" else 1.4, x0=x0, x1=x0 + 16.0)
         block.band([(kind, width, 0.15, [on, off], ["XM", "xsel_p", "XP"], ())], ["XM", rail, "xsel_p", "XP"], x0=x0)
         block.band([(kind, width, 0.15, [off, on], ["XM", "xsel_m", "XP"], ())], ["XP", rail, "XM", "xsel_m"], x0=x0)

@@ -723,11 +723,11 @@ def mim_array(block, centre, gap):
             if net == "mid":
                 edge = top if side == "p" else y0
                 rect(cell, "met3", bx - 0.5, min(edge, by - 0.6), bx + 0.5, max(edge, by + 0.6))
-                rect(cell, "via3", bx - 0.1, by - 0.1, bx + 0.1, by + 0.1)
+                via(cell, bx, by, "met3", "met4")
             else:
                 ends = [y0 + r * pitch_y + size / 2 for r, n in enumerate(CI_ROWS) if n == net] + [by]
                 for y in ends:
-                    rect(cell, "via4", bx - 0.4, y - 0.4, bx + 0.4, y + 0.4)
+                    via(cell, bx, y, "met4", "met5")
                 rect(cell, "met5", bx - 0.8, min(ends) - 0.8, bx + 0.8, max(ends) + 0.8)
             low, high = reach.get((net, side), (bx, bx))
             reach[(net, side)] = (min(low, bx), max(high, bx))

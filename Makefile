@@ -47,8 +47,8 @@ layout: setup
 
 # the whole-circuit benches simulate Magic's extraction of the core, reduced by layout/reduce.py
 extract: layout
-	signoff extract layout/extract.toml core
-	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
+	signoff extract layout/extract.toml core window opamp
+	for cell in core window opamp; do $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/extracted/$${cell}_reduced.spice || exit 1; done
 
 # doc/core_layout.png is committed; this target remakes it from the drawn core
 picture: layout
@@ -60,7 +60,7 @@ CROSSINGS := ss_cold_low,ss_hot_high,ss_hot_low,ff_hot_low,ff_hot_high,ff_cold_h
 JOBS ?= 8
 
 crossings: setup cosim extract
-	signoff sim $(SWEEPS) idle battery opamp_loop opamp_noise comparator_high comparator_low comparator_offset latch bias \
+	signoff sim $(SWEEPS) idle battery stability opamp_loop opamp_noise comparator_high comparator_low comparator_offset latch bias \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings
 	signoff sim $(SWEEPS) window driver bridge sense supervisor \
 		--corner $(CROSSINGS) --at vbat=2.7,3.6,4.8 -j $(JOBS) --out build/records/crossings_battery

@@ -1,7 +1,9 @@
 samtern op-amp loops with their real loads, tian probe at each op-amp output
 
-.include ../cells/window.spice
-.include ../cells/opamp.spice
+* The loops cannot be broken inside the flat extraction of the core, so the window and the op-amps
+* are their own drawn blocks, extracted and reduced by make extract.
+.include ../build/extracted/window_reduced.spice
+.include ../build/extracted/opamp_reduced.spice
 .include ../cells/comparator_high.spice
 .include ../cells/comparator_low.spice
 .include ../cells/bias.spice

@@ -32,28 +32,28 @@ xrf3 rf2 rf3 vss window_r20k
 xrf4 rf3 sum vss window_r20k
 xrt vtm sum vss window_r20k
 
-* second-order integrator, two 68 pF halves in series with 10 k from their junction to ground
+* second-order integrator, two 65 pF halves in series with 10 k from their junction to ground
 * The second integration holds the loop gain up at the zero crossings, where the coupled edges
 * would otherwise stay locked and leave crossover distortion. The 10 k goes to vss, not to
 * vref, because its current would swamp the high-impedance reference. A lower zero keeps vc
-* linear at full modulation but brings the crossover distortion back, so the zero stays near 118 kHz.
-xci1 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
-xci2 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
-xci3 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
-xci4 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
-xci5 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
-xci6 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
-xci7 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
-xci8 sum mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF summing-node half
-xci9 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
-xci10 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
-xci11 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
-xci12 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
-xci13 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
-xci14 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
-xci15 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
-xci16 vc mid sky130_fd_pr__cap_mim_m3_1 w=64.88 l=64.88 $ 8.5 pF unit, eight make the 68 pF output half
-xrz1 mid vss vss window_r20k $ two units in parallel make the 10 k, zero at 118 kHz with the two halves
+* linear at full modulation but brings the crossover distortion back, so the zero stays near 122 kHz.
+xci1 sum mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ 8.1 pF unit, with its drawn fringe it centres the drawn core's idle frequency
+xci2 sum mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the summing-node half
+xci3 sum mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the summing-node half
+xci4 sum mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the summing-node half
+xci5 sum mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the summing-node half
+xci6 sum mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the summing-node half
+xci7 sum mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the summing-node half
+xci8 sum mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the summing-node half
+xci9 vc mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the output half
+xci10 vc mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the output half
+xci11 vc mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the output half
+xci12 vc mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the output half
+xci13 vc mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the output half
+xci14 vc mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the output half
+xci15 vc mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the output half
+xci16 vc mid sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ eight units make the output half
+xrz1 mid vss vss window_r20k $ two units in parallel make the 10 k, zero at 122 kHz with the two halves
 xrz2 mid vss vss window_r20k $ second unit of the 10 k
 
 * replica divider x = 0.2 out + 0.8 vtm, compensated at 40 ns

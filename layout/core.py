@@ -623,7 +623,7 @@ PIECES = {"rh_bat_rest": 71.15, "rh_gnd_rest": 47.02, "rl_vtm": 73.41}
 
 # integrator capacitor array: the top plate of each row of a column, bottom up, over bottom plates that
 # are all the junction mid, and the side of each column, so that all four halves share one centroid
-CI_UNIT = 64.88
+CI_UNIT = 63.6
 CI_ROWS = ["vc", "sum", "sum", "vc"]
 CI_COLUMNS = "pmmpmppm"
 HALO = 9.0          # past Magic's 8 um side halo, so that no coupling is extracted

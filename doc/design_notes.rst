@@ -438,3 +438,52 @@ smaller. The stability bench gives 65.0 degrees on the integrator loops at tt (6
 60.4 at ff_hot, and the window block bench gives the same window and coupling factors as before.
 Under mismatch (six samples at tt, coupling 1) the ripple is 0.35 to 0.48 mA and the offset -7.0 to
 5.3 mV.
+
+Two further changes brought the drift with coupling 0 under 20 degrees. The bench's start left the
+summing nodes and the references wherever the resistor network put them at the operating point,
+so both integrators railed at the first step and the first whole period settled by 8 to 14 degrees.
+The idle start now sets SP, SM, VREFP, VREFM and VREF to VDD18/2 as well. On the schematic this
+alone gave 27.0 degrees at tt and 38.0 at ff_hot. The speaker path was then cut in half with a
+bridge twice as wide, 38.4 mm of PMOS and 12.8 mm of NMOS, and the last stages of both gate
+drivers doubled with it. On the schematic (``signoff sim signoff/samtern.toml idle --corner CORNER
+--at coupling=0 --samples 0 --schematic``) the drift became 13.6 degrees at tt and 17.4 at ff_hot.
+At ss_cold the start leaves the sides near anti-phase, where the load pulls neither way, and the
+drift was 1.6 degrees. The bridge block bench gives 0.17 and 0.16 ohm at tt, 0.15 and 0.14 at
+ss_cold and 0.18 and 0.18 at ff_hot, with 216 and 87 pC of gate charge at 3.6 V. The driver block
+bench gives a delay of 3.3 and 4.4 ns (2.4 and 3.3 ns before) and 5.3 and 7.1 ns of dead time at
+tt, 6.3 and 8.5 ns at ss_cold and 4.6 and 5.9 ns at ff_hot. The idle battery current at tt rose
+to 1.00 mA, 0.36 mA of it at the battery pin. The load still locks free loops whose frequencies
+differ by less than a few tenths of a percent, which is the bound that remains.
+
+Simulating the drawn core
+-------------------------
+
+Magic writes every gate stripe of the drawn core as a transistor of its own. The op-amps' input
+pairs alone come to 720 fingers, and the whole extraction to 1,192 transistors and 5,283
+capacitors. The idle bench on it took 13 min 54 s at tt against 1 min 30 s on the schematic, which
+would have put CI's simulations near 700 CPU-minutes. layout/reduce.py therefore turns Magic's
+netlist into the one that the benches simulate. Fingers of one model, length and finger width on
+the same four nets become one device with nf fingers, which BSIM4 evaluates per finger as before
+and whose mismatch is drawn once from the whole area. This alone gave 3 min 40 s and the same
+frequency within 0.03 %. Dummies, whose drain, gate and source are one net, are left out as LVS
+leaves them out, and a coupling capacitor under 1 fF between two signal nets becomes one of the
+same value from each net to ground. A 10 us profile of the idle deck at tt then took 23 s against
+45 s with the fingers joined alone and 18 s on the schematic, with the same number of time points
+within 5 %. signoff accepts the reduced netlist as the core's extraction (``extracted`` in the
+configurations) after matching it against the schematic.
+
+Phase margin of the drawn op-amps
+---------------------------------
+
+The loops cannot be broken inside the flat extraction of the core, so the stability bench takes
+the window and the op-amps as their own drawn blocks, extracted and reduced by make extract. On
+them the integrator loops have 50.1 degrees at tt, 48.5 at ff_hot and 54.4 at ss_cold, against
+65.0, 60.4 and 66 on the schematic, with their unity gain down from 8.8 to 7.3 MHz at tt. The
+worst crossing is ff_hot_low (ff, 1.71 V, 85 C, low passives) with 48.3 degrees (``signoff sim
+signoff/records/sweeps.toml stability --corner CORNER --samples 0``). Each folding node of the
+drawn op-amp carries about 0.75 pF of wiring to the tail and to the other input, on top of the
+drain junctions of its 120 input fingers, and the folding pole moves toward the unity gain. The
+margin meets the 45 degree limit with 3 degrees to spare at the worst point, and misses the plan's
+60 degree budget at tt. A first estimate with the core's whole net loads placed to ground gave 42
+degrees at tt, but most of the summing node's 4.2 pF and of VC's 3.7 pF is the fringe between
+the capacitor plates, which lies across the integrator halves and not to ground.

@@ -23,7 +23,7 @@ vinn inn_s 0 pwl(0 0 {t_control} 0 {t_control + 10u} {vdd/2})
 set wr_singlescale
 set wr_vecnames
 save v(vbat_s) v(vdd_s) v(bias_on) v(outp) v(outm) i(lspeaker)
-tran 2n 70u 0 2n uic
+tran 2n 50u 0 2n uic
 wrdata startup.txt v(vbat_s) v(vdd_s) v(bias_on) v(outp) v(outm) i(lspeaker)
 .endc
 .end

@@ -9,10 +9,10 @@ samtern test mode, counter through d_cosim, test rising with a tck edge
 vinp inp_s 0 {vdd/2}
 vinn inn_s 0 {vdd/2}
 
-* tester, 1 MHz clock with 5 ns edges and test raised on the rising edge at 10 us
+* tester, 1 MHz clock with 5 ns edges and test raised on the rising edge at 4 us
 vtck tck_s 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
 rtck tck_s tck 50
-vtest test_s 0 pwl(0 0 10u 0 10.005u {vdd})
+vtest test_s 0 pwl(0 0 4u 0 4.005u {vdd})
 rtest test_s test 50
 
 .model to_logic adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd})
@@ -27,7 +27,7 @@ rtdo tdo 0 100k
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(tck) v(test) v(tdo)
-tran 2n 170u 0 2n
+tran 2n 160u 0 2n
 wrdata testmode.txt v(outp) v(tck) v(test) v(tdo)
 .endc
 .end

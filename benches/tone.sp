@@ -31,7 +31,7 @@ rout_load out_filtered 0 1k
 set wr_singlescale
 set wr_vecnames
 save v(in_filtered) v(out_filtered)
-tran 5n 250u 0 2n
+tran 5n 220u 0 2n
 wrdata tone.txt v(in_filtered) v(out_filtered)
 .endc
 .end

@@ -12,8 +12,25 @@ xr5 r4 b sub window_r20k
 .ends window_r100k
 
 .subckt window_reference vdd ref vss
-xr1 vdd ref vss window_r20k $ 10 k source, its noise near that of the side's own resistor network
-xr2 ref vss vss window_r20k $ equal legs for vdd/2
+* each leg is three strings of three 20 k units in parallel, still 20 k, so that the legs match as nine units
+xr1 vdd a1 vss window_r20k $ 10 k source, its noise near that of the side's own resistor network
+xr2 a1 a2 vss window_r20k $ three units in series make a 60 k string
+xr3 a2 ref vss window_r20k $ three strings in parallel make the 20 k upper leg
+xr4 vdd b1 vss window_r20k $ second string of the upper leg
+xr5 b1 b2 vss window_r20k $ second string of the upper leg
+xr6 b2 ref vss window_r20k $ second string of the upper leg
+xr7 vdd c1 vss window_r20k $ third string of the upper leg
+xr8 c1 c2 vss window_r20k $ third string of the upper leg
+xr9 c2 ref vss window_r20k $ third string of the upper leg
+xr10 ref d1 vss window_r20k $ equal legs for vdd/2, nine units like the upper leg
+xr11 d1 d2 vss window_r20k $ first string of the lower leg
+xr12 d2 vss vss window_r20k $ first string of the lower leg
+xr13 ref e1 vss window_r20k $ second string of the lower leg
+xr14 e1 e2 vss window_r20k $ second string of the lower leg
+xr15 e2 vss vss window_r20k $ second string of the lower leg
+xr16 ref f1 vss window_r20k $ third string of the lower leg
+xr17 f1 f2 vss window_r20k $ third string of the lower leg
+xr18 f2 vss vss window_r20k $ third string of the lower leg
 xc ref vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF as on vref, 0.1 us with the 10 k source
 .ends window_reference
 
@@ -85,8 +102,8 @@ xsidep INN OUTP VTM SP VCP UP XP XM VSS VDD SYNC_OFF SYNC_ON window_side
 xsidem INP OUTM VTM SM VCM UM XM XP VSS VDD SYNC_OFF SYNC_ON window_side
 
 * coupling select
-xinvn SYNC_ON SYNC_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ static pin, minimum size
-xinvp SYNC_ON SYNC_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pin, minimum size
+xinvn SYNC_ON SYNC_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ static pin, two fingers of 0.5 about the core's axis
+xinvp SYNC_ON SYNC_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ twice the nmos, two fingers about the core's axis
 
 * integrator references vrefp and vrefm = vdd/2
 * Each integrator has a reference of its own. Its op-amp's input pair moves the reference at every edge
@@ -100,7 +117,8 @@ xrv1 VDD rv VSS window_r100k
 xrv2 rv VREF VSS window_r100k
 xrv3 VREF rv2 VSS window_r100k
 xrv4 rv2 VSS VSS window_r100k
-xcv VREF VSS sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, 1 us with the 100 k source
+xcv1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=49.89 l=49.89 $ 5 pF half of 10 pF, 1 us with the 100 k source
+xcv2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=49.89 l=49.89 $ other half, mirrored about the core's axis
 
 * midpoint network, vtm = 1.25 vref - vbat/8 with both outer legs at 8 times the feedback leg
 xrtm1 VBAT ti1 VSS window_r100k
@@ -123,7 +141,8 @@ xrtf1 NTM tf1 VSS window_r20k
 xrtf2 tf1 tf2 VSS window_r20k
 xrtf3 tf2 tf3 VSS window_r20k
 xrtf4 tf3 VTM VSS window_r20k
-xctf NTM VTM sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF across the feedback leg, cancels the pole of 64 k on the pair's 12 pF
+xctf1 NTM VTM sky130_fd_pr__cap_mim_m3_1 w=49.89 l=49.89 $ 5 pF half of 10 pF across the feedback leg, cancels the pole of 64 k on the pair's 12 pF
+xctf2 NTM VTM sky130_fd_pr__cap_mim_m3_1 w=49.89 l=49.89 $ other half, mirrored about the core's axis
 
 * upper threshold, th+ = 0.0909 vbat + 0.5 vdd from 550 k, 100 k and 122.2 k
 xrh1 VBAT th1 VSS window_r100k
@@ -138,7 +157,8 @@ xrh7 VDD THH VSS window_r100k
 xrh8 THH th8 VSS window_r100k
 xrh9a th8 th9 VSS sky130_fd_pr__res_high_po w=1.41 l=47.02 $ two pieces, heads included, make the 22.2 k
 xrh9b th9 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=47.02 $ second piece of the 22.2 k
-xch THH VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4 pF, 200 ns with the 50 k source
+xch1 THH VSS sky130_fd_pr__cap_mim_m3_1 w=31.52 l=31.52 $ 2 pF half of 4 pF, 200 ns with the 50 k source
+xch2 THH VSS sky130_fd_pr__cap_mim_m3_1 w=31.52 l=31.52 $ other half, mirrored about the core's axis
 
 * lower threshold, th- = 0.727 vtm + 0.045 vdd from 68.75 k, 1.1 M and 220 k
 xrl1a VTM tv1 VSS sky130_fd_pr__res_high_po w=1.41 l=73.41 $ four pieces, heads included, make the 68.75 k
@@ -159,5 +179,6 @@ xrl12 tl10 THL VSS window_r100k
 xrl13 THL tm1 VSS window_r100k
 xrl14 tm1 tm2 VSS window_r100k
 xrl15 tm2 VSS VSS window_r20k
-xcl THL VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4 pF, 200 ns with the 50 k source
+xcl1 THL VSS sky130_fd_pr__cap_mim_m3_1 w=31.52 l=31.52 $ 2 pF half of 4 pF, 200 ns with the 50 k source
+xcl2 THL VSS sky130_fd_pr__cap_mim_m3_1 w=31.52 l=31.52 $ other half, mirrored about the core's axis
 .ends window

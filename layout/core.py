@@ -195,7 +195,6 @@ def mim(cell, x, y, size, step=4.0):
 # blocks: bands of devices on the left, one met3 trunk a net on the right
 
 TRUNK = 0.8
-TRACK = {"p": 0.6, "m": -0.6, "g": 0.0}      # join tracks over the heads of each side's units
 
 
 class Block:
@@ -213,8 +212,9 @@ class Block:
         self.lines.append((net, y, x0, x1, layer, width))
         self.right = max(self.right, x1)
 
-    def band(self, islands, buses, gap=0.8, x0=0.0, space=0.6):
-        # islands of (kind, w, l, gates, strips, bottom), met2 buses over them and gate lines beside
+    def band(self, islands, buses, gap=0.8, x0=0.0, space=0.6, across=()):
+        # islands of (kind, w, l, gates, strips, bottom), met2 buses over them and gate lines beside; a bus
+        # spans its own strips, or the whole band for a net in across
         cell = self.cell
         below = {g for i in islands for g in i[3] if g in i[5]}
         w_min = min(i[1] for i in islands)
@@ -236,13 +236,16 @@ class Block:
         lo, hi = y0 - 0.06 - extra, y0 + w_min + 0.06
         step = (hi - lo) / (len(buses) - 1) if len(buses) > 1 else 0
         bus_y = [snap(lo + i * step) if len(buses) > 1 else snap(y0 + w_min / 2) for i in range(len(buses))]
-        for net, y in zip(buses, bus_y):
-            self.line(net, y, x0 - 0.3, x1 + 0.3)
+        levels = [bus if isinstance(bus, tuple) else (bus,) for bus in buses]
+        for nets, y in zip(levels, bus_y):
+            for net in nets:
+                xs = [sx for island in drawn for sx, n in zip(island.strip_x, island.strips) if n == net]
+                self.line(net, y, (x0 if net in across else min(xs)) - 0.3, (x1 if net in across else max(xs)) + 0.3)
         for island in drawn:
             for sx, net in zip(island.strip_x, island.strips):
                 if extra:
                     rect(cell, "met1", sx - 0.13, lo - 0.16, sx + 0.13, y0)
-                ys = [y for bus, y in zip(buses, bus_y) if bus == net]
+                ys = [y for nets, y in zip(levels, bus_y) if net in nets]
                 assert ys, net
                 for y in ys:
                     rect(cell, "via1", sx - 0.075, y - 0.075, sx + 0.075, y + 0.075)
@@ -269,13 +272,14 @@ class Block:
                     rect(cell, "via1", bx - 0.075, y - 0.075, bx + 0.075, y + 0.075)
         self.top = top
 
-    def row(self, units, internal=(), order=lambda nets, end: nets, side=lambda net: "g", x0=0.0, space=1.0):
-        # res_high_po units of (w, l, bottom net, top net, region); a dummy is strapped and tied to VSS below.
-        # An internal net with its heads on one side of one region is joined over the heads, every
-        # other head reaches a met2 line of its net outside the row.
+    def row(self, units, internal=(), order=lambda spans, end: [(net,) for net in spans], x0=0.0, space=1.0):
+        # res_high_po units of (w, l, bottom net, top net); a dummy is strapped and tied to VSS below. An
+        # internal net on neighbouring heads at one end is joined there on met1, every other head reaches a
+        # met2 line of its net outside the row. order gives the tracks of each end, outward, from the spans
+        # of their nets; a track holds nets side by side, and a net given twice is drawn again as a shield.
         cell = self.cell
         heads = {}
-        for i, (w, l, bottom, top, region) in enumerate(units):
+        for i, (w, l, bottom, top) in enumerate(units):
             heads[(i, -1)] = "VSS" if bottom == "dummy" else bottom
             if bottom != "dummy":
                 heads[(i, 1)] = top
@@ -283,101 +287,105 @@ class Block:
         for (i, end), net in sorted(heads.items()):
             places.setdefault((net, end), []).append(i)
         joined = {(net, end) for (net, end), slots in places.items() if net in internal and (net, -end) not in places
-                  and len({units[i][4] for i in slots}) == 1}
-        lines = {end: order([net for net, e in places if e == end and (net, e) not in joined], end) for end in (-1, 1)}
-        y0 = self.top + space + 0.8 + LINE * len(lines[-1])
-        height = max(u[1] for u in units) + 2 * HEAD
+                  and all(k == i + 1 for i, k in zip(slots, slots[1:]))}
         xs = [x0 + sum(u[0] + 0.48 for u in units[:i]) for i in range(len(units))]
-        head_y, centre = {}, []
-        for i, (w, l, bottom, top, region) in enumerate(units):
+        centre = [x + u[0] / 2 for x, u in zip(xs, units)]
+        spans = {key: (min(centre[i] for i in slots), max(centre[i] for i in slots))
+                 for key, slots in places.items() if key not in joined}
+        tracks = {end: order({net: span for (net, e), span in spans.items() if e == end}, end) for end in (-1, 1)}
+        y0 = self.top + space + 0.8 + LINE * len(tracks[-1])
+        height = max(u[1] for u in units) + 2 * HEAD
+        head_y = {}
+        for i, (w, l, bottom, top) in enumerate(units):
             head_y[(i, -1)], head_y[(i, 1)] = resistor(cell, xs[i], y0, w, l)
             if bottom == "dummy":
                 rect(cell, "met1", xs[i] + 0.05, head_y[(i, -1)], xs[i] + w - 0.05, head_y[(i, 1)])
-            centre.append(xs[i] + w / 2)
         self.span = max(self.span, xs[-1] + units[-1][0])
-
-        # neighbours join on met1, others on a met2 track over the heads between
         for net, end in joined:
             slots = places[(net, end)]
             for i, k in zip(slots, slots[1:]):
-                y = head_y[(i, end)]
-                if k == i + 1:
-                    rect(cell, "met1", xs[i] + 0.3, y - 0.3, xs[k] + units[k][0] - 0.3, y + 0.3)
-                    continue
-                y += TRACK[side(net)]
-                for j in (i, k):
-                    rect(cell, "via1", centre[j] - 0.075, y - 0.075, centre[j] + 0.075, y + 0.075)
-                rect(cell, "met2", centre[i] - 0.16, y - 0.15, centre[k] + 0.16, y + 0.15)
+                ys = head_y[(i, end)], head_y[(k, end)]
+                rect(cell, "met1", xs[i] + 0.3, min(ys) - 0.3, xs[k] + units[k][0] - 0.3, max(ys) + 0.3)
 
-        # lines; a net listed twice is drawn again across the whole row as a shield
-        line_y, reach = {}, {}
+        line_y = {}
         for end in (-1, 1):
-            for k, net in enumerate(lines[end]):
+            for k, nets in enumerate(tracks[end]):
                 y = snap(y0 - 0.8 - LINE * k if end < 0 else y0 + height + 0.8 + LINE * k)
-                reach[(net, y)] = (centre[0], centre[-1]) if (net, end) in line_y else None
-                line_y.setdefault((net, end), y)
+                for net in nets:
+                    if (net, end) in line_y or (net, end) not in spans:
+                        self.line(net, y, centre[0] - 0.5, centre[-1] + 0.5)
+                    else:
+                        line_y[(net, end)] = y
+        assert set(line_y) == set(spans), set(spans) - set(line_y)
         for (i, end), net in heads.items():
             if (net, end) in joined:
                 continue
             ly, hy, cx = line_y[(net, end)], head_y[(i, end)], centre[i]
             rect(cell, "met1", cx - 0.16, min(ly, hy) - 0.13, cx + 0.16, max(ly, hy) + 0.13)
             rect(cell, "via1", cx - 0.075, ly - 0.075, cx + 0.075, ly + 0.075)
-            low, high = reach[(net, ly)] or (cx, cx)
-            reach[(net, ly)] = (min(low, cx), max(high, cx))
-        for (net, y), span in reach.items():
-            low, high = span or (centre[0], centre[-1])
-            self.line(net, y, low - 0.5, high + 0.5)
-        self.top = y0 + height + 0.8 + LINE * max(len(lines[1]) - 1, 0) + 0.15
+        for key, y in line_y.items():
+            self.line(key[0], y, spans[key][0] - 0.5, spans[key][1] + 0.5)
+        self.top = y0 + height + 0.8 + LINE * max(len(tracks[1]) - 1, 0) + 0.15
+        return centre
 
-    def caps(self, caps, space=1.5):
-        # MIM capacitors of (size, top net, bottom net, x); met3 strips take each plate to its met2 line
+    def caps(self, caps, bottoms, tops, space=1.5):
+        # MIM capacitors of (size, top net, bottom net, x, flipped); met3 strips take each plate to its met2
+        # line, on the tracks given outward from the plates, a net given twice drawn again as a shield
         cell = self.cell
-        bottoms = list(dict.fromkeys(c[2] for c in caps))
-        tops = list(dict.fromkeys(c[1] for c in caps))
         y0 = self.top + space + LINE * len(bottoms) + 0.5
         height = max(c[0] for c in caps)
-        top_lines = [snap(y0 + height + 2.8 + LINE * k) for k in range(len(tops))]
-        bottom_lines = [snap(y0 - 0.8 - LINE * k) for k in range(len(bottoms))]
-        reach = {}
-        for size, top, bottom, x in caps:
+        track_y = {-1: [snap(y0 - 0.8 - LINE * k) for k in range(len(bottoms))],
+                   1: [snap(y0 + height + 2.8 + LINE * k) for k in range(len(tops))]}
+        line_y, reach = {}, {}
+        for end, tracks in ((-1, bottoms), (1, tops)):
+            for nets, y in zip(tracks, track_y[end]):
+                for net in nets:
+                    line_y.setdefault((net, end), y)
+        for size, top, bottom, x, flipped in caps:
             mim(cell, x, y0, size)
-            ly = bottom_lines[bottoms.index(bottom)]
-            rect(cell, "met3", x + 1.0, ly - 0.25, x + 1.5, y0)
-            via(cell, x + 1.25, ly, "met2", "met3")
-            rect(cell, "met4", x + size - 2.0, y0 + size - 0.1, x + size - 1.0, y0 + size + 2.2)
-            rect(cell, "met3", x + size - 2.0, y0 + size + 1.5, x + size - 1.0, y0 + size + 2.2)
-            rect(cell, "via3", x + size - 1.6, y0 + size + 1.75, x + size - 1.4, y0 + size + 1.95)
-            ty = top_lines[tops.index(top)]
-            rect(cell, "met3", x + size - 1.75, y0 + size + 1.5, x + size - 1.25, ty + 0.25)
-            via(cell, x + size - 1.5, ty, "met2", "met3")
-            for net, px in ((bottom, x + 1.25), (top, x + size - 1.5)):
-                low, high = reach.get(net, (px, px))
-                reach[net] = (min(low, px), max(high, px))
+            low, high = (x + size - 1.5, x + 1.25) if flipped else (x + 1.25, x + size - 1.5)
+            ly = line_y[(bottom, -1)]
+            rect(cell, "met3", low - 0.25, ly - 0.25, low + 0.25, y0)
+            via(cell, low, ly, "met2", "met3")
+            rect(cell, "met4", high - 0.5, y0 + size - 0.1, high + 0.5, y0 + size + 2.2)
+            rect(cell, "met3", high - 0.5, y0 + size + 1.5, high + 0.5, y0 + size + 2.2)
+            rect(cell, "via3", high - 0.1, y0 + size + 1.75, high + 0.1, y0 + size + 1.95)
+            ty = line_y[(top, 1)]
+            rect(cell, "met3", high - 0.25, y0 + size + 1.5, high + 0.25, ty + 0.25)
+            via(cell, high, ty, "met2", "met3")
+            for key, px in (((bottom, -1), low), ((top, 1), high)):
+                left, right = reach.get(key, (px, px))
+                reach[key] = (min(left, px), max(right, px))
             self.span = max(self.span, x + size)
-        for nets, ys in ((bottoms, bottom_lines), (tops, top_lines)):
-            for net, y in zip(nets, ys):
-                self.line(net, y, reach[net][0] - 0.5, reach[net][1] + 0.5)
-        self.top = top_lines[-1] + 0.15
+        first = min(c[3] for c in caps)
+        last = max(c[3] + c[0] for c in caps)
+        for end, tracks in ((-1, bottoms), (1, tops)):
+            for nets, y in zip(tracks, track_y[end]):
+                for net in nets:
+                    left, right = reach[(net, end)] if line_y[(net, end)] == y and (net, end) in reach else (first, last)
+                    self.line(net, y, left - 0.5, right + 0.5)
+        self.top = track_y[1][-1] + 0.15
         return y0
 
-    def taps(self, kind, net, space=0.6, x0=0.0, x1=None):
-        # drawn once the widest band is known
-        self.pending.append((kind, net, self.top + space, x0, x1))
+    def taps(self, kind, net, space=0.6, x0=0.0, x1=None, across=False):
+        # drawn once the widest band is known; across draws their line over the whole tap, not a stub at its end
+        self.pending.append((kind, net, self.top + space, x0, x1, across))
         self.top += space + 0.41
 
     def well(self, bottom, x0=-0.5, x1=None):
         self.wells.append((bottom, self.top, x0, x1))
 
-    def trunks(self, order, ports, start=None, low=-0.5):
-        # every line reaches its net's trunk; a net of one line and no port keeps none. Ports reach
-        # down to low, where the core meets them; with low None all trunks start at their lowest line.
-        for kind, net, y0, x0, x1 in self.pending:
+    def trunks(self, order, ports, start=None, low=-0.5, floor=None):
+        # every line reaches its net's trunk; a net of one line and no port keeps none, and a net named more
+        # than once has a trunk at each place. Ports reach down to low, where the core meets them; with low
+        # None each trunk starts at its lowest line, or at floor if that is lower.
+        for kind, net, y0, x0, x1, across in self.pending:
             x1 = self.span if x1 is None else x1
             tap(self.cell, kind, x0, y0, x1, y0 + 0.41)
             y = snap(y0 + 0.205)
             rect(self.cell, "met1", x1 - 0.3, y - 0.205, x1 + 0.5, y + 0.205)
             rect(self.cell, "via1", x1 + 0.1 - 0.075, y - 0.075, x1 + 0.1 + 0.075, y + 0.075)
-            self.line(net, y, x1 - 0.2, x1 + 0.5)
+            self.line(net, y, x0 + 0.2 if across else x1 - 0.2, x1 + 0.5)
         for y0, y1, x0, x1 in self.wells:
             rect(self.cell, "nwell", x0, y0, self.span + 0.5 if x1 is None else x1, y1)
         counts = Counter(line[0] for line in self.lines)
@@ -385,24 +393,28 @@ class Block:
         missing = [n for n in counts if (counts[n] > 1 or n in ports) and n not in needed]
         assert not missing, missing
         start = self.right + 1.0 if start is None else start
-        self.trunk_x = {net: snap(start + i * TRUNK) for i, net in enumerate(needed)}
+        self.trunk_x = {}
+        for i, net in enumerate(needed):
+            self.trunk_x.setdefault(net, []).append(snap(start + i * TRUNK))
         bottom = {}
         for net, y, x0, x1, layer, width in self.lines:
-            if net in self.trunk_x:
-                tx = self.trunk_x[net]
-                if tx > x1 - 0.3:
-                    rect(self.cell, layer, x1 - 0.3, y - width / 2, tx + 0.185, y + width / 2)
-                elif tx < x0 + 0.3:
-                    rect(self.cell, layer, tx - 0.185, y - width / 2, x0 + 0.3, y + width / 2)
+            if net not in self.trunk_x:
+                continue
+            inside = [tx for tx in self.trunk_x[net] if x0 + 0.3 <= tx <= x1 - 0.3]
+            if not inside:
+                tx = min(self.trunk_x[net], key=lambda tx: abs(tx - (x0 + x1) / 2))
+                rect(self.cell, layer, min(x1 - 0.3, tx - 0.185), y - width / 2, max(x0 + 0.3, tx + 0.185), y + width / 2)
+                inside = [tx]
+            for tx in inside:
                 rect(self.cell, "via2" if layer == "met2" else "via3", tx - 0.1, y - 0.1, tx + 0.1, y + 0.1)
-                bottom[net] = min(bottom.get(net, y), y - 0.5)
-        for net, tx in self.trunk_x.items():
-            if low is not None and net in ports:
-                bottom[net] = low
-            rect(self.cell, "met3", tx - 0.2, bottom[net], tx + 0.2, self.top + 0.5)
-            if net in ports:
-                label(self.cell, net, "met3", tx, self.top + 0.3)
-        self.ports = [n for n in needed if n in ports]
+            bottom[net] = min(bottom.get(net, y), y - 0.5, floor if floor is not None else y)
+        for net, places in self.trunk_x.items():
+            for tx in places:
+                rect(self.cell, "met3", tx - 0.2, low if low is not None and net in ports else bottom[net], tx + 0.2,
+                     self.top + 0.5)
+                if net in ports:
+                    label(self.cell, net, "met3", tx, self.top + 0.3)
+        self.ports = [n for n in dict.fromkeys(needed) if n in ports]
 
 
 # latch
@@ -557,8 +569,9 @@ def opamp():
              (2, 53.5, "fold_inp", "VSS"), (2, 53.5, "dummy", ""), (1, 44.94, "dummy", ""), (1, 44.94, "top_inm", "VDD"),
              (1, 44.94, "top_inp", "VDD"), (1, 44.94, "dummy", ""), (1, 20, "miller_p", "drive_p"),
              (1, 20, "miller_n", "drive_n"), (1, 20, "dummy", "")])
-    block.row([unit + (0,) for unit in units], internal=node[1:-1])
-    block.caps([(30, "OUT", "miller_p", 0.0), (30, "OUT", "miller_n", 33.0)])
+    block.row(units, internal=node[1:-1])
+    block.caps([(30, "OUT", "miller_p", 0.0, False), (30, "OUT", "miller_n", 33.0, False)],
+               [("miller_p",), ("miller_n",)], [("OUT",)])
 
     well = block.top + 1.5
     block.taps("n", "VDD", space=2.5)
@@ -605,21 +618,25 @@ def opamp():
 
 # window
 
-# unit counts of the window network in 20 k units of 1.41 by 85.64 um; a negative count is units in parallel
+# each side's network in 20 k units of 1.41 by 85.64 um; a negative count is units in parallel
 UNIT_W, UNIT_L = 1.41, 85.64
 SIDE_RESISTORS = [
-    ("ri", "in", "sum", 2), ("rf", "out", "sum", 4), ("rt", "VTM", "sum", 1), ("rz", "mid", "VSS", -2),
-    ("rx", "out", "xown", 20), ("rxt", "xown", "VTM", 5), ("ra", "vc", "u", 2), ("rb", "xsel", "u", 16),
-    ("rr_top", "VDD", "ref", 1), ("rr_bottom", "ref", "VSS", 1),
+    ("rx", "out", "xown", 20), ("rb", "xsel", "u", 16), ("rxt", "xown", "VTM", 5), ("rf", "out", "sum", 4),
+    ("ri", "in", "sum", 2), ("ra", "vc", "u", 2), ("rz", "mid", "VSS", -2), ("rt", "VTM", "sum", 1),
 ]
+# a reference leg is three strings of three units in parallel; the strings of the left half, outward in
+REFERENCE = {"rr_top": ("VDD", "ref"), "rr_bottom": ("ref", "VSS")}
+REFERENCE_STRINGS = [("rr_bottom", "p"), ("rr_top", "m"), ("rr_bottom", "m"), ("rr_bottom", "m"), ("rr_top", "p"),
+                     ("rr_top", "p")]
+# the shared chains, each a run of units of these lengths; the odd threshold pieces end their chains
 SHARED_RESISTORS = [
-    ("rv_top", "VDD", "VREF", 10), ("rv_bottom", "VREF", "VSS", 10), ("rtm", "VBAT", "NTM", 32),
-    ("rtg", "NTM", "VSS", 32), ("rtf", "NTM", "VTM", 4), ("rh_bat", "VBAT", "th5", 25), ("rh_bat_rest", "th5", "THH", 3),
-    ("rh_vdd", "VDD", "THH", 5), ("rh_gnd", "THH", "th8", 5), ("rh_gnd_rest", "th8", "VSS", 2),
-    ("rl_vtm", "VTM", "THL", 4), ("rl_vdd", "VDD", "THL", 55), ("rl_gnd", "THL", "VSS", 11),
+    ("rv_top", "VDD", "VREF", [UNIT_L] * 10), ("rv_bottom", "VREF", "VSS", [UNIT_L] * 10),
+    ("rtm", "VBAT", "NTM", [UNIT_L] * 32), ("rtg", "NTM", "VSS", [UNIT_L] * 32), ("rtf", "NTM", "VTM", [UNIT_L] * 4),
+    ("rh_bat", "VBAT", "THH", [UNIT_L] * 25 + [71.15] * 3), ("rh_vdd", "VDD", "THH", [UNIT_L] * 5),
+    ("rh_gnd", "THH", "VSS", [UNIT_L] * 5 + [47.02] * 2), ("rl_vtm", "VTM", "THL", [73.41] * 4),
+    ("rl_vdd", "VDD", "THL", [UNIT_L] * 55), ("rl_gnd", "THL", "VSS", [UNIT_L] * 11),
 ]
-# the threshold resistors that are no whole number of units, drawn in pieces of the schematic's length
-PIECES = {"rh_bat_rest": 71.15, "rh_gnd_rest": 47.02, "rl_vtm": 73.41}
+TRUNK_GAP = 14      # dummies under the trunks, so that no side unit lies under a shared trunk
 
 # integrator capacitor array: the top plate of each row of a column, bottom up, over bottom plates that
 # are all the junction mid, and the side of each column, so that all four halves share one centroid
@@ -627,14 +644,21 @@ CI_UNIT = 63.6
 CI_ROWS = ["vc", "sum", "sum", "vc"]
 CI_COLUMNS = "pmmpmppm"
 HALO = 9.0          # past Magic's 8 um side halo, so that no coupling is extracted
-SIDE_CAPS = [(70.56, "ref", "VSS"), (6.92, "out", "xown"), (14.0, "xown", "VTM"), (22.21, "vc", "u"), (7.76, "xsel", "u")]
-SHARED_CAPS = [(70.56, "VREF", "VSS"), (44.57, "THH", "VSS"), (70.56, "NTM", "VTM"), (44.57, "THL", "VSS")]
+
+# small capacitors of (size, top, bottom), each row from the axis out; side p's on the left and side m's
+# mirrored, each shared one in two halves mirrored
+MIXER_CAPS = [(22.21, "vc", "u"), (7.76, "xsel", "u")]
+CAP_ROWS = [
+    [(49.89, "VREF", "VSS"), (49.89, "NTM", "VTM"), (70.56, "ref", "VSS")],
+    [(31.52, "THH", "VSS"), (31.52, "THL", "VSS"), (6.92, "out", "xown"), (14.0, "xown", "VTM")] + MIXER_CAPS,
+]
 SIDES = {
     "p": {"in": "INN", "out": "OUTP", "sum": "SP", "vc": "VCP", "u": "UP", "xown": "XP", "xother": "XM", "ref": "VREFP"},
     "m": {"in": "INP", "out": "OUTM", "sum": "SM", "vc": "VCM", "u": "UM", "xown": "XM", "xother": "XP", "ref": "VREFM"},
 }
 OTHER = {"p": "m", "m": "p", "g": "g"}
 OWN = {net: side for side in "pm" for key, net in SIDES[side].items() if key != "xother"}
+DUMMY = ("dummy", "g", 0)
 
 
 def side_net(net, side):
@@ -647,69 +671,102 @@ def side_of(net):
     return OWN.get(net) or next((s for s in "pm" if net.endswith("_" + s) or f"_{s}_" in net), "g")
 
 
-def array_units():
-    # each side resistor ABBA over the left half, with a shared unit wherever the side changes; the right
-    # half mirrors the left with the sides exchanged, and the odd units sit in the middle
-    sides, middle, shared, shared_middle = [], [], [], []
-    for name, a, b, count in SIDE_RESISTORS:
-        sides += [(name, side) for side in ("pmmp" * abs(count))[:abs(count) // 2 * 2]]
-        middle += [(name, "p")] * (abs(count) % 2)
-    for name, a, b, count in SHARED_RESISTORS:
-        shared += [(name, "g")] * (count // 2)
-        shared_middle += [(name, "g")] * (count % 2)
-    left = []
-    for slot in sides:
-        if left and left[-1][1] not in ("g", slot[1]):
-            left.append(shared.pop(0))
-        left.append(slot)
-    mirror = lambda slots: [(name, OTHER[side]) for name, side in reversed(slots)]
-    parts = [[("dummy", "g")] * 2, left + shared, middle + shared_middle + mirror(middle), mirror(left + shared),
-             [("dummy", "g")] * 2]
-    slots = [(slot, region) for region, part in enumerate(parts) for slot in part]
+def twin(net):
+    side = side_of(net)
+    if side == "g":
+        return net
+    key = next((k for k, v in SIDES[side].items() if v == net and k != "xother"), None)
+    if key:
+        return SIDES[OTHER[side]][key]
+    return net.replace(f"_{side}_", f"_{OTHER[side]}_") if f"_{side}_" in net else net[:-1] + OTHER[side]
 
-    # series units alternate their heads, so that each node is joined on one side of the row
-    table = {name: (a, b, count) for name, a, b, count in SIDE_RESISTORS + SHARED_RESISTORS}
-    places, heads, internal = {}, {}, []
-    for i, (slot, region) in enumerate(slots):
-        places.setdefault(slot, []).append(i)
-    for (name, side), indices in places.items():
-        if name == "dummy":
-            continue
+
+def chain_heads(slots, table):
+    # units of one chain in order; series units alternate their heads, so that each inner node sits at one end
+    chains, heads, internal = {}, {}, []
+    for i, (name, side, group) in enumerate(slots):
+        if name != "dummy":
+            chains.setdefault((name, side, group), []).append(i)
+    for (name, side, group), indices in chains.items():
         a, b, count = table[name]
-        nodes = [side_net(a, side)] + [f"{name}_{side}_{k}" for k in range(1, len(indices))] + [side_net(b, side)]
-        if count < 0:
-            nodes = [nodes[0], nodes[-1]] * len(indices)
-        else:
-            internal += nodes[1:-1]
+        tag = name
+        if group:
+            strings = sorted((min(v), g) for (n, s, g), v in chains.items() if (n, s) == (name, side))
+            tag += str([g for _, g in strings[::-1 if side == "m" else 1]].index(group) + 1)
+        indices = sorted(indices, reverse=side == "m")
+        nodes = [side_net(a, side)] + [f"{tag}_{side}_{k}" for k in range(1, len(indices))] + [side_net(b, side)]
         for j, i in enumerate(indices):
-            heads[i] = (nodes[j], nodes[j + 1]) if j % 2 == 0 or count < 0 else (nodes[j + 1], nodes[j])
-    units = [(UNIT_W, PIECES.get(name, UNIT_L), *heads.get(i, ("dummy", "")), region)
-             for i, ((name, side), region) in enumerate(slots)]
-    return units, internal
+            if count < 0:
+                heads[i] = (nodes[0], nodes[-1])
+            else:
+                heads[i] = (nodes[j], nodes[j + 1]) if j % 2 == 0 else (nodes[j + 1], nodes[j])
+        internal += nodes[1:-1] if count > 0 else []
+    return heads, internal
 
 
-def window_order(nets, end):
-    # the two sides' lines apart, with a VSS line between and one more outside the top row
-    group = {side: [net for net in nets if side_of(net) == side and net != "VSS"] for side in "pgm"}
-    if end < 0:
-        return group["m"] + group["g"] + ["VSS"] + group["p"]
-    return group["p"] + ["VSS"] + group["g"] + group["m"] + ["VSS"]
+def side_units():
+    # the left half holds each resistor's units in four blocks p m m p, each the mirror of the one beside it,
+    # then the reference strings; the right half mirrors the left with the sides exchanged, and a dummy parts
+    # every two units of different sides
+    blocks = {"p": ([], []), "m": ([], [])}
+    for name, a, b, count in SIDE_RESISTORS:
+        for side, units in (("p", (abs(count) + 1) // 2), ("m", abs(count) // 2)):
+            blocks[side][0].extend([(name, side, 0)] * ((units + 1) // 2))
+            blocks[side][1].extend([(name, side, 0)] * (units // 2))
+    left = blocks["p"][0] + blocks["m"][0][::-1] + blocks["m"][1] + blocks["p"][1][::-1]
+    for k, (name, side) in enumerate(REFERENCE_STRINGS):
+        left += [(name, side, k + 1)] * 3
+    parted = []
+    for slot in left:
+        if parted and parted[-1][1] != slot[1]:
+            parted.append(DUMMY)
+        parted.append(slot)
+    mirrored = [(name, OTHER[side], -group) for name, side, group in reversed(parted)]
+    slots = [DUMMY] * 2 + parted + [DUMMY] * TRUNK_GAP + mirrored + [DUMMY] * 2
+    table = {name: (a, b, count) for name, a, b, count in SIDE_RESISTORS}
+    table.update({name: (a, b, 3) for name, (a, b) in REFERENCE.items()})
+    heads, internal = chain_heads(slots, table)
+    return [(UNIT_W, UNIT_L, *heads.get(i, ("dummy", ""))) for i in range(len(slots))], internal
+
+
+def shared_units():
+    slots = [(name, "g", 0) for name, a, b, lengths in SHARED_RESISTORS for _ in lengths]
+    heads, internal = chain_heads([DUMMY] * 2 + slots + [DUMMY] * 2,
+                                  {name: (a, b, len(lengths)) for name, a, b, lengths in SHARED_RESISTORS})
+    lengths = [UNIT_L] * 2 + [length for *_, run in SHARED_RESISTORS for length in run] + [UNIT_L] * 2
+    return [(UNIT_W, length, *heads.get(i, ("dummy", ""))) for i, length in enumerate(lengths)], internal
+
+
+def side_tracks(centre):
+    def order(spans, end):
+        # a side net within one half shares its track with its twin in the other; a net across the axis has
+        # a track of its own, twin after twin, with VSS between; the shared nets go outermost
+        nets = sorted(net for net in spans if side_of(net) == "p")
+        for net in nets:
+            assert abs(spans[twin(net)][0] + spans[net][1] - 2 * centre) < 0.02, net
+        pairs = [net for net in nets if spans[net][1] < centre]
+        tracks = [("VSS",)] + [(net, twin(net)) for net in pairs] + [("VSS",)]
+        for net in nets:
+            if net not in pairs:
+                tracks += [(net,), ("VSS",), (twin(net),), ("VSS",)]
+        return tracks + [(net,) for net in spans if side_of(net) == "g" and net != "VSS"]
+    return order
 
 
 def mim_array(block, centre, gap):
-    # each column holds one side on one met3 sheet of mid; p columns reach their met4 buses above the
-    # array and m columns below it, each beyond the halo of the other side's plates
+    # each column holds one side on one met3 sheet of mid; p columns reach their met4 buses above the array
+    # and m columns below it, beyond the halo of the other side's plates. Turned half a turn, the array is
+    # itself with the sides exchanged.
     cell, size = block.cell, CI_UNIT
     pitch_x, pitch_y = size + 3.6, size + 2.0
     half = len(CI_COLUMNS) // 2
     xs = [centre - gap / 2 - size - (half - 1 - c) * pitch_x if c < half else centre + gap / 2 + (c - half) * pitch_x
           for c in range(2 * half)]
     nets = ["mid", "vc", "sum"]
-    buses = {"m": {net: snap(block.top + 1.5 + 2.0 * k) for k, net in enumerate(nets)}}
-    y0 = snap(buses["m"]["sum"] + 0.6 + HALO)
+    y0 = snap(block.top + 2 * HALO + 0.6 + 2.0 * (len(nets) - 1))
     top = y0 + 3 * pitch_y + size
-    buses["p"] = {net: snap(top + HALO + 0.6 + 2.0 * k) for k, net in enumerate(nets)}
-    shield_y = snap(y0 - 3.0)
+    buses = {"p": {net: snap(top + HALO + 0.6 + 2.0 * k) for k, net in enumerate(nets)},
+             "m": {net: snap(y0 - HALO - 0.6 - 2.0 * k) for k, net in enumerate(nets)}}
     reach = {}
     for c, side in enumerate(CI_COLUMNS):
         x = xs[c]
@@ -719,7 +776,8 @@ def mim_array(block, centre, gap):
         sums = [r for r, net in enumerate(CI_ROWS) if net == "sum"]
         rect(cell, "met4", x + 0.1, y0 + sums[0] * pitch_y + 1.0, x + size - 0.1, y0 + sums[-1] * pitch_y + size - 1.0)
         for k, net in enumerate(nets):
-            bx, by = x + (0.2 + 0.3 * k) * size, buses[side][net]
+            offset = (0.2 + 0.3 * k) * size
+            bx, by = (x + offset if side == "p" else x + size - offset), buses[side][net]
             if net == "mid":
                 edge = top if side == "p" else y0
                 rect(cell, "met3", bx - 0.5, min(edge, by - 0.6), bx + 0.5, max(edge, by + 0.6))
@@ -736,56 +794,73 @@ def mim_array(block, centre, gap):
         if c + 1 < len(CI_COLUMNS) and c + 1 != half and CI_COLUMNS[c + 1] != side:
             sx = x + size + 1.8
             for layer in ("met3", "met4"):
-                rect(cell, layer, sx - 0.3, shield_y, sx + 0.3, top + 0.5)
-            via(cell, sx, shield_y + 0.3, "met2", "met4")
-    block.line("VSS", shield_y + 0.3, xs[0], xs[-1] + size)
+                rect(cell, layer, sx - 0.3, y0 - 3.0, sx + 0.3, top + 3.0)
+            for y in (y0 - 2.7, top + 2.7):
+                via(cell, sx, y, "met2", "met4")
+    for y in (y0 - 2.7, top + 2.7):
+        block.line("VSS", y, xs[0], xs[-1] + size)
     for (net, side), (low, high) in reach.items():
         block.line(side_net(net, side), buses[side][net], low - 1.0, high + 1.0, layer="met4", width=1.2)
     block.top = buses["p"]["sum"] + 0.6
+    return buses["m"]["sum"] - 0.6
+
+
+def cap_row(block, centre, caps, bottoms, tops):
+    # from the axis out, past the room of the coupling select
+    row, x = [], centre - 12.0
+    for size, top, bottom in caps:
+        x -= size + 3.0
+        for side, left, flipped in (("p", x, False), ("m", 2 * centre - x - size, True)):
+            row.append((size, side_net(top, side), side_net(bottom, side), snap(left), flipped))
+    return block.caps(row, bottoms, tops)
 
 
 def window():
     block = Block("window")
-    own = {"p": ["INN", "OUTP", "VREFP", "SP", "VCP", "UP", "xsel_p", "mid_p", "XP"],
-           "m": ["XM", "mid_m", "xsel_m", "UM", "VCM", "SM", "VREFM", "OUTM", "INP"]}
-    shared = ["VDD", "VSS", "VBAT", "VREF", "NTM", "VTM", "THH", "THL", "th5", "th8", "SYNC_OFF", "SYNC_ON"]
-    trunks = own["p"] + shared + own["m"]
+    own = ["INN", "OUTP", "VREFP", "SP", "VCP", "UP", "xsel_p", "mid_p", "XP"]
+    shared = ["VDD", "VBAT", "VREF", "NTM", "SYNC_ON", "SYNC_OFF", "VTM", "THH", "THL", "VDD"]
+    trunks = own + ["VSS"] + shared + ["VSS"] + [twin(net) for net in reversed(own)]
     gap = len(trunks) * TRUNK + 4.0
     centre = block.centre = snap(len(CI_COLUMNS) // 2 * (CI_UNIT + 3.6) + gap / 2)
-    mim_array(block, centre, gap)
-    units, internal = array_units()
-    block.row(units, internal, window_order, side_of, x0=snap(centre - sum(u[0] + 0.48 for u in units) / 2 + 0.24))
+    start = snap(centre - (len(trunks) - 1) * TRUNK / 2)
 
-    # small capacitors, each side's outside the shared ones
-    row = []
-    x = centre - gap / 2
-    for k, (size, top, bottom) in enumerate(SHARED_CAPS[:2] + SIDE_CAPS):
-        x -= size + 3.0
-        pair = [(top, bottom), SHARED_CAPS[2 + k][1:]] if k < 2 else [(side_net(top, s), side_net(bottom, s)) for s in "pm"]
-        row.append((size, *pair[0], snap(x)))
-        row.append((size, *pair[1], snap(2 * centre - x - size)))
-    plates = block.caps(row)
+    def row(units, internal, order=lambda spans, end: [(net,) for net in spans], space=1.0):
+        block.row(units, internal, order, x0=snap(centre - sum(u[0] + 0.48 for u in units) / 2 + 0.24), space=space)
 
-    # coupling select gates and the inverter over the trunks, between the shared capacitors; each side's
-    # pair in a band of its own, with the rail between the two sides' lines
+    # shared chains below the integrator array, each side's network above it
+    row(*shared_units())
+    floor = mim_array(block, centre, gap)
+    row(*side_units(), side_tracks(centre), space=HALO)
+
+    # small capacitors; shared lines nearest the plates, each side's line and its twin's on one track
+    vss = ("VSS",)
+    cap_row(block, centre, CAP_ROWS[0], [vss, ("VTM",), vss], [("VREF",), ("NTM",), vss, ("VREFP", "VREFM"), vss])
+    plates = cap_row(block, centre, CAP_ROWS[1], [vss, ("VTM",), vss, ("XP", "XM"), ("UP", "UM"), vss],
+                     [("THH",), ("THL",), vss, ("OUTP", "OUTM"), ("XP", "XM"), ("VCP", "VCM"), ("xsel_p", "xsel_m"), vss])
     top, block.top = block.top, plates
-    x0 = snap(centre - 8.0)
-    for kind, rail, width, on, off in (("nfet", "VSS", 1, "SYNC_ON", "SYNC_OFF"), ("pfet", "VDD", 2, "SYNC_OFF", "SYNC_ON")):
-        tap = "p" if kind == "nfet" else "n"
+
+    # coupling select: side p's gates under its trunks, side m's mirrored, the SYNC_OFF inverter on the axis
+    x0 = snap(start + 3.2 - 0.635)
+    spread = dict(gap=snap(centre - 0.635 - x0 - 1.27), x0=x0)
+    x1 = 2 * centre - x0
+    for kind, rail, width in (("nfet", "VSS", 1), ("pfet", "VDD", 2)):
         if kind == "pfet":
             well = block.top + 1.0
-        block.taps(tap, rail, space=1.5 if kind == "nfet" else 1.4, x0=x0, x1=x0 + 16.0)
-        block.band([(kind, width, 0.15, [on, off], ["XM", "xsel_p", "XP"], ())], ["XM", rail, "xsel_p", "XP"], x0=x0)
-        block.band([(kind, width, 0.15, [off, on], ["XM", "xsel_m", "XP"], ())], ["XP", rail, "XM", "xsel_m"], x0=x0)
-        block.band([(kind, width / 2, 0.15, ["SYNC_OFF"], ["SYNC_ON", rail], ())], ["SYNC_ON", rail], x0=x0)
-        block.taps(tap, rail, x0=x0, x1=x0 + 16.0)
+        block.taps("p" if kind == "nfet" else "n", rail, space=1.5 if kind == "nfet" else 1.4, x0=x0 - 0.5, x1=x1 + 0.5,
+                   across=True)
+        on, off = ("SYNC_ON", "SYNC_OFF") if kind == "nfet" else ("SYNC_OFF", "SYNC_ON")
+        block.band([(kind, width, 0.15, [off, on], ["XP", "xsel_p", "XM"], ()),
+                    (kind, width / 2, 0.15, ["SYNC_OFF"] * 2, [rail, "SYNC_ON", rail], ()),
+                    (kind, width, 0.15, [on, off], ["XP", "xsel_m", "XM"], ())],
+                   [rail, "XP", rail, "XM", rail, ("xsel_p", "xsel_m"), "SYNC_ON"], across=(rail,), **spread)
+        block.taps("p" if kind == "nfet" else "n", rail, x0=x0 - 0.5, x1=x1 + 0.5, across=True)
     block.top += 0.5
-    block.well(well, x0=x0 - 0.5, x1=x0 + 16.5)
+    block.well(well, x0=x0 - 1.0, x1=x1 + 1.0)
     assert block.top < top - 4.0
     block.top = top
     ports = ["INP", "INN", "OUTP", "OUTM", "VBAT", "VDD", "VSS", "SYNC_OFF", "SP", "VCP", "UP", "SM", "VCM", "UM", "THH",
              "THL", "VREF", "VREFP", "VREFM", "VTM", "NTM"]
-    block.trunks(trunks, ports, start=snap(centre - (len(trunks) - 1) * TRUNK / 2), low=None)
+    block.trunks(trunks, ports, start=start, low=None, floor=floor)
     return block
 
 
@@ -802,14 +877,16 @@ INSTANCES = [  # block, mirrored, its ports and the core nets they meet, left to
     ("comparator_low", True, {"INP": "THL", "INM": "UM", "EN": "QM", "OUT": "RESETM", "IB": "ICLM"}),
     ("latch", True, {"S": "SETM", "R": "RESETM", "RST": "RST", "Q": "QM", "QB": "QBM"}),
 ]
-# channel tracks from the window up; the two sides share a track, each on its own half
-TRACKS = [("VSS",), ("INN", "INP"), ("OUTP", "OUTM"), ("VBAT",), ("SYNC_OFF",), ("SP", "SM"), ("VCP", "VCM"),
-          ("VREF",), ("VREFP", "VREFM"), ("NTM",), ("VTM",), ("IOP", "IOM"), ("IOT",), ("UP", "UM"), ("THH",), ("THL",),
-          ("ICHP", "ICHM"), ("ICLP", "ICLM"), ("SETP", "SETM"), ("RESETP", "RESETM"), ("QP", "QM"),
-          ("QBP", "QBM"), ("RST",), ("VDD",)]
+# channel tracks from the window up: each side's on its own half of a shared track, then a VSS shield and the
+# shared nets, so that the midpoint op-amp's drops meet no side track
+TRACKS = [("VSS",), ("INN", "INP"), ("OUTP", "OUTM"), ("SP", "SM"), ("VCP", "VCM"), ("VREFP", "VREFM"), ("IOP", "IOM"),
+          ("UP", "UM"), ("ICHP", "ICHM"), ("ICLP", "ICLM"), ("SETP", "SETM"), ("RESETP", "RESETM"), ("QP", "QM"),
+          ("QBP", "QBM"), ("VSS",), ("VBAT",), ("SYNC_OFF",), ("RST",), ("IOT",), ("VREF",), ("NTM",), ("VTM",), ("THH",),
+          ("THL",), ("VDD",)]
 CORE_PORTS = ["INP", "INN", "OUTP", "OUTM", "VBAT", "VDD", "VSS", "IOP", "IOM", "IOT", "ICHP", "ICLP", "ICHM",
               "ICLM", "RST", "SYNC_OFF", "QP", "QM"]
 SUPPLY = 2.0
+GAPS = [3.0, 3.0, 3.0, 10.0, 10.0, 3.0, 3.0, 3.0]      # the midpoint op-amp beyond the halo of both sides
 
 
 def core(blocks):
@@ -818,24 +895,21 @@ def core(blocks):
     window = blocks["window"]
     cell.add(gdstk.Reference(window.cell))
     centre = window.centre
-    track_y, y = {}, window.top + 1.5
-    for nets in TRACKS:
-        width = SUPPLY if nets[0] in ("VDD", "VSS") else 0.5
-        y += width / 2
-        for net in nets:
-            track_y[net] = snap(y)
-        y += width / 2 + 0.4
+    track_y, y = [], window.top + 1.5
+    for k, nets in enumerate(TRACKS):
+        width = SUPPLY if k in (0, len(TRACKS) - 1) else 0.5
+        track_y.append((nets, snap(y + width / 2), width))
+        y += width + 0.4
     base = y + 2.0
+    shield = [ty for nets, ty, _ in track_y if nets == ("VSS",)]
 
-    drops = [(net, x, window.top + 0.5) for net, x in window.trunk_x.items() if net in window.ports]
+    drops = [(net, x, window.top + 0.5) for net, places in window.trunk_x.items() if net in window.ports for x in places]
     row = [blocks[name] for name, *_ in INSTANCES]
     sizes = [b.cell.bounding_box() for b in row]
     widths = [(high[0] - low[0]) for low, high in sizes]
-    gap = 3.0
     middle = len(row) // 2
-    left = centre - widths[middle] / 2
-    x = left - sum(widths[:middle]) - gap * middle
-    for (name, mirrored, nets), block, (low, high), width in zip(INSTANCES, row, sizes, widths):
+    x = centre - widths[middle] / 2 - sum(widths[:middle]) - sum(GAPS[:middle])
+    for (name, mirrored, nets), block, (low, high), width, gap in zip(INSTANCES, row, sizes, widths, GAPS + [0]):
         if mirrored:
             origin = (x + high[0], base - low[1])
             cell.add(gdstk.Reference(block.cell, origin, rotation=math.pi, x_reflection=True))
@@ -845,26 +919,33 @@ def core(blocks):
             cell.add(gdstk.Reference(block.cell, origin))
             place = lambda tx, o=origin: o[0] + tx
         for port in block.ports:
-            drops.append((nets.get(port, port), place(block.trunk_x[port]), origin[1] - 0.5))
+            for tx in block.trunk_x[port]:
+                drops.append((nets.get(port, port), place(tx), origin[1] - 0.5))
         x += width + gap
 
-    reach = {}
+    # VSS drops end on the shield and join the VSS track they cross
+    reach, labelled = {}, set()
     for net, x, y in drops:
-        ty = track_y[net]
+        nets, ty, width = next(t for t in track_y if net in t[0] and (net != "VSS" or t[1] == shield[-1]))
         rect(cell, "met3", x - 0.2, min(y, ty), x + 0.2, max(y, ty))
-        via(cell, x, ty, "met3", "met4")
+        for level in shield if net == "VSS" else [ty]:
+            if min(y, ty) <= level <= max(y, ty):
+                via(cell, x, level, "met3", "met4")
         low, high = reach.get(net, (x, x))
         reach[net] = (min(low, x), max(high, x))
-    for net, (low, high) in reach.items():
-        width = SUPPLY if net in ("VDD", "VSS") else 0.5
-        rect(cell, "met4", low - 0.5, track_y[net] - width / 2, high + 0.5, track_y[net] + width / 2)
-        if net in CORE_PORTS:
-            label(cell, net, "met4", low, track_y[net])
+    for nets, ty, width in track_y:
+        for net in nets:
+            low, high = reach[net]
+            if len(nets) == 1:
+                low, high = centre - max(centre - low, high - centre), centre + max(centre - low, high - centre)
+            rect(cell, "met4", low - 0.5, ty - width / 2, high + 0.5, ty + width / 2)
+            if net in CORE_PORTS and net not in labelled:
+                label(cell, net, "met4", low, ty)
+                labelled.add(net)
+        if len(nets) == 2:
+            assert reach[nets[0]][1] + 2.0 < reach[nets[1]][0], nets
     missing = [net for net in CORE_PORTS if net not in reach]
     assert not missing, missing
-    for nets in TRACKS:
-        if len(nets) == 2 and all(net in reach for net in nets):
-            assert reach[nets[0]][1] + 2.0 < reach[nets[1]][0], nets
     return cell
 
 

@@ -64,3 +64,66 @@ def test_missing_file_garbled_line_and_no_subcircuit_fail(tmp_path):
         found([line for line in CASE.read_text().splitlines() if not line.startswith(".subckt")])
     with pytest.raises(reduce.BadNetlist):
         found([line.replace("6e-15", "6e-15f?") for line in CASE.read_text().splitlines()])
+
+
+MIRROR = ROOT / "tests" / "cases" / "mirror.spice"
+
+
+def mirror_rows(lines=None):
+    nets = couplings.Nets(lines if lines is not None else MIRROR.read_text().splitlines())
+    return [(round(difference * 1e15, 3), first, second, round(farads * 1e15, 3), round(other * 1e15, 3))
+            for difference, (first, second), farads, other in couplings.mismatches(nets)]
+
+
+def test_twin_capacitances_that_differ_largest_first_side_p_first():
+    assert mirror_rows() == [
+        (4.0, "xwindow_xp", "total", 4.0, 0.0),
+        (4.0, "xwindow_xp", "vtm", 4.0, 0.0),
+        (2.0, "(OUTP+1 sp+1)", "VSS", 5.0, 7.0),
+        (2.0, "(OUTP+1 sp+1)", "total", 5.0, 7.0),
+        (2.0, "sp", "vtm", 3.0, 1.0),
+        (1.8, "sp", "total", 13.0, 11.2),
+    ]
+
+
+def test_twin_rows_whichever_side_is_larger():
+    lines = MIRROR.read_text().splitlines()
+    swapped = [line.replace("3e-15", "0.5e-15") if line.startswith("Cw2 ") else line for line in lines]
+    swapped = [line.replace("1e-15", "3.5e-15") if line.startswith("Cw3 ") else line for line in swapped]
+    rows = {(first, second): (p, m) for _, first, second, p, m in mirror_rows(swapped)}
+    assert rows[("sp", "vtm")] == (0.5, 3.5)
+    assert rows[("sp", "total")] == (10.5, 13.7)
+
+
+def test_parallel_strings_are_one_place_and_small_or_relative_differences_pass():
+    nets = couplings.Nets(MIRROR.read_text().splitlines())
+    assert nets.place("net_3_0_5") == nets.place("net_4_0_5") == (("VDD", 1), ("vrefp", 1))
+    assert nets.table[frozenset({(("VDD", 1), ("vrefp", 1)), "thh"})] == pytest.approx(2e-15)
+    listed = {(first, second) for _, first, second, *_ in mirror_rows()}
+    assert ("vcp", "VDD") not in listed and ("(VDD+1 vrefp+1)", "thh") not in listed
+
+
+def test_shared_couplings_largest_first():
+    rows = couplings.shared_couplings(couplings.Nets(MIRROR.read_text().splitlines()))
+    assert [(round(farads * 1e15, 3), first, second) for farads, first, second in rows] == [
+        (4.0, "xwindow_xp", "vtm"), (3.0, "sp", "vtm"), (2.2, "(VDD+1 vrefm+1)", "thh"),
+        (2.0, "(VDD+1 vrefp+1)", "thh"), (1.0, "sm", "vtm")]
+
+
+def test_mirror_and_shared_reports_and_their_limits(tmp_path):
+    result = run(MIRROR, "--mirror", "--count", "1")
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert lines[0] == "couplings.py: 6 twin capacitances differ by more than 0.5 fF and 0.5 %, 6 by 1 fF or more"
+    assert lines[1].split() == ["4.000", "fF", "xwindow_xp", "total", "p", "4.000", "m", "0.000"]
+    assert run(MIRROR, "--mirror", "--limit", "4.5").returncode == 0
+    assert run(MIRROR, "--mirror", "--limit", "4").returncode == 1
+    shared = run(MIRROR, "--shared", "--limit", "5")
+    assert shared.returncode == 0 and shared.stdout.splitlines()[1].split()[:3] == ["4.000", "fF", "xwindow_xp"]
+    assert run(MIRROR, "--shared", "--limit", "3").returncode == 1
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(MIRROR.read_text().replace("Cw3 sm vtm 1e-15", "Cw3 sm vtm"))
+    for mode in ("--mirror", "--shared"):
+        result = run(garbled, mode)
+        assert result.returncode != 0 and "Cw3" in result.stderr
+        assert run(tmp_path / "none.spice", mode).returncode != 0

@@ -653,11 +653,11 @@ CAP_ROWS = [
     [(31.52, "THH", "VSS"), (31.52, "THL", "VSS"), (6.92, "out", "xown"), (14.0, "xown", "VTM")] + MIXER_CAPS,
 ]
 SIDES = {
-    "p": {"in": "INN", "out": "OUTP", "sum": "SP", "vc": "VCP", "u": "UP", "xown": "XP", "xother": "XM", "ref": "VREFP"},
-    "m": {"in": "INP", "out": "OUTM", "sum": "SM", "vc": "VCM", "u": "UM", "xown": "XM", "xother": "XP", "ref": "VREFM"},
+    "p": {"in": "INN", "out": "OUTP", "sum": "SP", "vc": "VCP", "u": "UP", "xown": "XP", "ref": "VREFP"},
+    "m": {"in": "INP", "out": "OUTM", "sum": "SM", "vc": "VCM", "u": "UM", "xown": "XM", "ref": "VREFM"},
 }
 OTHER = {"p": "m", "m": "p", "g": "g"}
-OWN = {net: side for side in "pm" for key, net in SIDES[side].items() if key != "xother"}
+OWN = {net: side for side in "pm" for net in SIDES[side].values()}
 DUMMY = ("dummy", "g", 0)
 
 
@@ -675,9 +675,8 @@ def twin(net):
     side = side_of(net)
     if side == "g":
         return net
-    key = next((k for k, v in SIDES[side].items() if v == net and k != "xother"), None)
-    if key:
-        return SIDES[OTHER[side]][key]
+    if net in OWN:
+        return next(SIDES[OTHER[side]][key] for key, value in SIDES[side].items() if value == net)
     return net.replace(f"_{side}_", f"_{OTHER[side]}_") if f"_{side}_" in net else net[:-1] + OTHER[side]
 
 
@@ -904,23 +903,16 @@ def core(blocks):
     shield = [ty for nets, ty, _ in track_y if nets == ("VSS",)]
 
     drops = [(net, x, window.top + 0.5) for net, places in window.trunk_x.items() if net in window.ports for x in places]
-    row = [blocks[name] for name, *_ in INSTANCES]
-    sizes = [b.cell.bounding_box() for b in row]
-    widths = [(high[0] - low[0]) for low, high in sizes]
-    middle = len(row) // 2
+    sizes = [blocks[name].cell.bounding_box() for name, *_ in INSTANCES]
+    widths = [high[0] - low[0] for low, high in sizes]
+    middle = len(INSTANCES) // 2
     x = centre - widths[middle] / 2 - sum(widths[:middle]) - sum(GAPS[:middle])
-    for (name, mirrored, nets), block, (low, high), width, gap in zip(INSTANCES, row, sizes, widths, GAPS + [0]):
-        if mirrored:
-            origin = (x + high[0], base - low[1])
-            cell.add(gdstk.Reference(block.cell, origin, rotation=math.pi, x_reflection=True))
-            place = lambda tx, o=origin: o[0] - tx
-        else:
-            origin = (x - low[0], base - low[1])
-            cell.add(gdstk.Reference(block.cell, origin))
-            place = lambda tx, o=origin: o[0] + tx
+    for (name, mirrored, nets), (low, high), width, gap in zip(INSTANCES, sizes, widths, GAPS + [0]):
+        block, sign = blocks[name], -1 if mirrored else 1
+        origin = (x + high[0] if mirrored else x - low[0], base - low[1])
+        cell.add(gdstk.Reference(block.cell, origin, rotation=math.pi if mirrored else 0, x_reflection=mirrored))
         for port in block.ports:
-            for tx in block.trunk_x[port]:
-                drops.append((nets.get(port, port), place(tx), origin[1] - 0.5))
+            drops += [(nets.get(port, port), origin[0] + sign * tx, origin[1] - 0.5) for tx in block.trunk_x[port]]
         x += width + gap
 
     # VSS drops end on the shield and join the VSS track they cross

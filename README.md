@@ -88,7 +88,9 @@ at the typical corner. A single bench at one corner runs with
 its blocks into build/gds/, and `make picture` remakes doc/core_layout.png from the drawn core.
 After `make extract`, `python3 layout/couplings.py build/extracted/core.spice` lists the largest
 capacitances between nets of side p and nets of side m, which must stay small for the loops to run free
-with SYNC_OFF high.
+with SYNC_OFF high. With `--mirror` it lists each capacitance of a net of one side that differs from its
+twin's on the other side by more than 0.5 fF and 0.5 %, and with `--shared` the capacitances from either
+side to THH, THL, VTM, VREF and NTM.
 
 ## Layout of the project
 

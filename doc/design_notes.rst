@@ -487,3 +487,171 @@ margin meets the 45 degree limit with 3 degrees to spare at the worst point, and
 60 degree budget at tt. A first estimate with the core's whole net loads placed to ground gave 42
 degrees at tt, but most of the summing node's 4.2 pF and of VC's 3.7 pF is the fringe between
 the capacitor plates, which lies across the integrator halves and not to ground.
+
+The two sides of the drawn core as mirror images
+------------------------------------------------
+
+On the first drawn core the free_loops row missed by far, with 35.6 degrees at tt and 29.2 at
+ss_cold against 16.1 on the schematic. A copy of the idle deck with the speaker replaced by
+1 Mohm, run with coupling 0 as a bench of a scratch configuration, showed that the two sides were
+not the same loop. With no load the skew still drifted 18.0 degrees over the record at tt, and
+after 30 us side p's period was 2849.5 ns and side m's 2857.5 ns, 0.28 % apart. In the extraction
+VCP had 3624.9 fF in all against VCM's 3670.7, the summing nodes 4044.6 and 4085.1 fF and the
+integrator junctions 6692.5 and 6728.9 fF. Nets of either side had up to 42 fF to VTM, 25 fF to
+THH and 16 fF to VREF, and unequally, because the shared resistor units sat between the units of
+the two sides, the midpoint op-amp and its trunks lay on side m, and each side's lines and buses
+had other neighbours than its twin's.
+
+The core is now drawn as two mirror images about its vertical axis, with everything shared on
+the axis or in mirrored halves.
+
+- Each side's resistor units sit in a row of their own. The left half holds every side resistor
+  in four blocks p, m, m, p, each block the mirror of the one beside it, and then the reference
+  strings. The right half mirrors the left with the sides exchanged, a dummy parts every two
+  units of different sides, and fourteen dummies lie under the trunks. Side p's chains are
+  numbered from left to right and side m's from right to left, so that every node has its twin
+  at the mirror place.
+- A line of one half shares its track with its twin's line in the other half. A line that
+  crosses the axis has a track of its own, side p's before side m's, with VSS on both sides, and
+  the shared lines lie outermost.
+- The shared chains have a row of their own below the integrator array, where no side trunk
+  reaches, and each chain's units lie side by side with the odd threshold pieces at its end.
+- VREF's, NTM's, THH's and THL's capacitors are each two halves, mirrored. The SYNC_OFF inverter
+  is two fingers on the axis, and each side's coupling gates lie under its own trunks, with XP's
+  and XM's buses between VSS buses.
+- The integrator array turned half a turn is itself with the sides exchanged, and every side
+  trunk starts below it, so that both sides' trunks have the same length.
+- In the channel each side's tracks lie on its own half below a VSS shield, and the shared tracks
+  lie above it, each reaching as far on one side of the axis as on the other. The midpoint op-amp
+  stands 10 um from both side op-amps and drops only onto shared tracks.
+
+``python3 layout/couplings.py build/extracted/core.spice --mirror`` lists each capacitance of a
+net of one side that differs from its twin's by more than 0.5 fF and 0.5 %, and ``--shared`` the
+capacitances from either side to THH, THL, VTM, VREF and NTM. The largest of each, before and
+after, are below. A net inside a resistor chain is named by its count of units to each end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Twin capacitances, side p and side m
+     - Before (fF)
+     - After (fF)
+   * - VCP in all
+     - 3624.9, 3670.7
+     - 3665.75, 3665.69
+   * - SP in all
+     - 4044.6, 4085.1
+     - 4124.66, 4124.62
+   * - integrator junction to VSS
+     - 974.9, 1013.3
+     - 1022.54, 1022.76
+   * - INN to VSS
+     - 45.3, 16.3
+     - 37.06, 37.04
+   * - SP to VCP
+     - 309.7, 335.5
+     - 340.89, 340.86
+   * - node next to INN to VTM
+     - 0.2, 23.5
+     - 0.17, 0.18
+   * - XP to VDD
+     - 19.2, 2.7
+     - 5.76, 5.73
+   * - SP to VREF
+     - 0.7, 16.4
+     - 0.22, 0.22
+   * - largest difference of all
+     - 45.8 (VCP in all)
+     - 0.88 (VREFP in all, 1428.9 and 1429.7)
+   * - differences over 0.5 fF and 0.5 %
+     - 138
+     - 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side to shared net
+     - Before (fF)
+     - After (fF)
+   * - XP, XM to VTM
+     - 42.4, 30.7
+     - 17.77, 17.76
+   * - UP, UM to THH
+     - 25.0, 24.9
+     - 3.93, 3.93
+   * - node next to INP to VTM
+     - 23.5
+     - 0.18
+   * - SM to VREF
+     - 16.4
+     - 0.22
+   * - VREFM to THL
+     - 8.4
+     - 0.17
+   * - UP, UM to THL
+     - 6.6, 6.8
+     - 4.06, 4.06
+
+XP's 17.8 fF to VTM is almost all the capacitor between them in the replica divider. A lone
+14 um capacitor of the kit, drawn by the same script and extracted by itself, gives 16.95 fF
+between its plates beside the device. UP's and UM's couplings to THH and THL, 3.9 and 4.1 fF,
+lie mostly inside their comparators, whose inputs they are.
+
+Each integrator's reference is now three strings of three 20 k units a leg, still 20 k a leg and
+a 10 k source, so that VREFP and VREFM match as nine units a leg. Each string's units lie side by
+side. In the left half side p's two upper strings lie next to the trunks and its lower string
+outermost, with side m's three strings between, so that the centroids of side p's two legs, and
+by the mirror side m's, lie a third of a string apart.
+
+The figures, from ``signoff sim`` on a scratch configuration that names each extraction (the
+no-load copy as a bench of its own), at coupling 0 unless given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - no load, tt: skew_drift_deg
+     - 18.0
+     - 3.1
+   * - no load, tt: periods of p and m after 30 us (ns)
+     - 2849.5, 2857.5
+     - 2858.4, 2859.1
+   * - skew_drift_deg, tt
+     - 35.6
+     - 18.2
+   * - skew_drift_deg, ss_cold
+     - 29.2
+     - 16.0
+   * - skew_drift_deg, ff_hot
+     - 38.7
+     - 28.4
+   * - coupling 1, tt: frequency_khz, skew_deg, ripple_ma
+     - 349.9, 1.73, 0.48
+     - 349.8, 1.88, 0.46
+   * - coupling 1, ss_cold
+     - 291.2, 1.83, 0.57
+     - 291.1, 1.80, 0.57
+   * - coupling 1, ff_hot
+     - 426.6, 2.08, 0.45
+     - 426.2, 2.08, 0.44
+
+With no load the sides now differ only while they pull on each other. After 30 us the side that
+started ahead ran slower, by 0.025 % when side m started ahead and by 0.062 % in a copy of the
+deck that started side p ahead, so the difference follows the start and not the side. The
+schematic gives the same kind of figure with no load, 3.0 degrees of drift and periods 0.07 %
+apart at tt. The drift of that no-load copy was 0.7 degrees on an extraction made before XP's and
+XM's buses in the coupling select were put between VSS buses, 3.1 on the final one and 2.2 with
+side p started ahead, although the two extractions differ by under 1 fF.
+
+With the speaker the load still pulls the free loops together by about 1 degree a period at tt, as
+on the schematic, and the free_loops row holds at tt and ss_cold. At ff_hot each side's period
+varies from one period to the next by up to 17 ns on the final extraction (22 ns before), against
+9 ns on the schematic, and the drift came to 14.9 degrees on the earlier extraction, 28.4 on the
+final one and 12.2 on the schematic. That row stays on the open list.
+
+The stability bench on the extracted window and op-amp blocks gives 50.6 degrees on both
+integrator loops and 60.7 on the midpoint loop at tt, and 49.0 and 58.7 at ff_hot, against 50.1
+and 48.5 before. The core is 585 by 973 um, 0.569 mm² against 0.481 before, because the shared
+chains have a row of their own and the small capacitors a second row.

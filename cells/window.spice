@@ -67,16 +67,20 @@ xcx2 xown vtm sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0 $ 0.4 pF across 100 k
 
 * coupling mixer u = (vc + k x)/(1 + k), k = 40 k / 400 k
 * The 320 k leg and the 80 k source resistance of the replica make the 400 k.
+* The other side's step reaches u through a 100 ns lowpass, while vc passes flat. A step that
+* captures the follower at a fixed delay leaves its lag neutral from edge to edge, and the leader
+* then changes irregularly. Pulled in at about the rate of its own ramp, the follower lags by a
+* set amount at every edge instead.
 xgo xother xsel sync_on sync_off vdd vss window_gate
 xgs xown xsel sync_off sync_on vdd vss window_gate
 xra1 vc ra1 vss window_r20k
 xra2 ra1 u vss window_r20k
-xca vc u sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF across 40 k
+xca vc u sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21 $ 2.5 pF across 40 k, 100 ns with the 36 k at u
 xrb1 xsel rb1 vss window_r100k
 xrb2 rb1 rb2 vss window_r100k
 xrb3 rb2 rb3 vss window_r100k
 xrb4 rb3 u vss window_r20k
-xcb xsel u sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 0.125 pF across 320 k
+xcb u vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF, 100 ns across the 400 k so that vc stays compensated
 .ends window_side
 
 .subckt window INP INN OUTP OUTM VBAT VDD VSS SYNC_OFF SP VCP UP SM VCM UM THH THL VREF VREFP VREFM VTM NTM

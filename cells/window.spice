@@ -67,14 +67,14 @@ xcx2 xown vtm sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0 $ 0.4 pF across 100 k
 
 * coupling mixer u = (vc + k x)/(1 + k), k = 40 k / 400 k
 * The 320 k leg and the 80 k source resistance of the replica make the 400 k.
-* The other side's step reaches u through a 100 ns lowpass, while vc passes flat. A step that
-* captures the follower at a fixed delay leaves its lag neutral from edge to edge, and the leader
-* then changes irregularly. Pulled in at about the rate of its own ramp, the follower lags by a
-* set amount at every edge instead.
 xgo xother xsel sync_on sync_off vdd vss window_gate
 xgs xown xsel sync_off sync_on vdd vss window_gate
 xra1 vc ra1 vss window_r20k
 xra2 ra1 u vss window_r20k
+* The other side's edge reaches u through a lowpass of about 100 ns, while vc passes flat. A step that
+* captures the follower at a fixed delay leaves its lag neutral from edge to edge, and the leader
+* then changes irregularly. Pulled in at about the rate of its own ramp, the follower lags by a
+* set amount at every edge instead.
 xca vc u sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21 $ 2.5 pF across 40 k, 100 ns with the 36 k at u
 xrb1 xsel rb1 vss window_r100k
 xrb2 rb1 rb2 vss window_r100k

@@ -71,10 +71,10 @@ xgo xother xsel sync_on sync_off vdd vss window_gate
 xgs xown xsel sync_off sync_on vdd vss window_gate
 xra1 vc ra1 vss window_r20k
 xra2 ra1 u vss window_r20k
-* The other side's edge reaches u through a lowpass of about 100 ns, while vc passes flat. A step that
-* captures the follower at a fixed delay leaves its lag neutral from edge to edge, and the leader
-* then changes irregularly. Pulled in at about the rate of its own ramp, the follower lags by a
-* set amount at every edge instead.
+* The other side's edge reaches u through a lowpass of about 100 ns, while vc passes flat. A step
+* that captures the follower at a fixed delay leaves its lag neutral from edge to edge, and the
+* leader then changes irregularly. Pulled in at about the rate of its own ramp, the follower lags by
+* a set amount at every edge instead.
 xca vc u sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21 $ 2.5 pF across 40 k, 100 ns with the 36 k at u
 xrb1 xsel rb1 vss window_r100k
 xrb2 rb1 rb2 vss window_r100k

@@ -71,16 +71,16 @@ xgo xother xsel sync_on sync_off vdd vss window_gate
 xgs xown xsel sync_off sync_on vdd vss window_gate
 xra1 vc ra1 vss window_r20k
 xra2 ra1 u vss window_r20k
-* The other side's edge reaches u through a lowpass of about 100 ns, while vc passes flat. A step
+* The other side's edge reaches u through a lowpass of about 40 ns, while vc passes flat. A step
 * that captures the follower at a fixed delay leaves its lag neutral from edge to edge, and the
-* leader then changes irregularly. Pulled in at about the rate of its own ramp, the follower lags by
-* a set amount at every edge instead.
-xca vc u sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21 $ 2.5 pF across 40 k, 100 ns with the 36 k at u
+* leader then changes irregularly. Pulled in at a rate comparable to that of its own ramp, the
+* follower lags by a set amount at every edge instead.
+xca vc u sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF across 40 k, 40 ns with the 36 k at u
 xrb1 xsel rb1 vss window_r100k
 xrb2 rb1 rb2 vss window_r100k
 xrb3 rb2 rb3 vss window_r100k
 xrb4 rb3 u vss window_r20k
-xcb u vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF, 100 ns across the 400 k so that vc stays compensated
+xcb u vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 0.1 pF, 40 ns across the 400 k so that vc stays compensated
 .ends window_side
 
 .subckt window INP INN OUTP OUTM VBAT VDD VSS SYNC_OFF SP VCP UP SM VCM UM THH THL VREF VREFP VREFM VTM NTM

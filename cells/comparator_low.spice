@@ -11,8 +11,8 @@ xm5 tail_boost IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 
 xm6 tail enb tail_boost VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small drop at 7.5 uA
 
 * input pair and mirror load
-xm7 mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 uA a side boosted, body on vdd lifts the tail for headroom at 0.38 v
-xm8 first INM tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the other input
+xm7 mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 5 uA a side boosted, body on vdd lifts the tail for headroom at 0.38 v, w 16 for an offset sigma of 10 mV with no loss of speed
+xm8 first INM tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the other input
 xm9 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold keeps the input pair saturated at 0.38 v
 xm10 first mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
 

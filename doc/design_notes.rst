@@ -438,3 +438,149 @@ smaller. The stability bench gives 65.0 degrees on the integrator loops at tt (6
 60.4 at ff_hot, and the window block bench gives the same window and coupling factors as before.
 Under mismatch (six samples at tt, coupling 1) the ripple is 0.35 to 0.48 mA and the offset -7.0 to
 5.3 mV.
+
+Idle noise from the coupled edges
+---------------------------------
+
+The idle noise record (idlenoise bench, 400 us at tt, speaker current times 8 ohm after 60 us) gave
+16.9 uV over 3 to 20 kHz without mismatch and 42.5 and 107.5 uV with two mismatch samples, rising
+with frequency, against about 22 uV over the same band from the 168 nV/rtHz of thermal noise that
+the budgets of *Samtern architecture* (Budgets) give. At idle the differential output is nothing but
+the skew between the two outputs' edges, so the noise lies in the pattern of those skews.
+
+A copy of the idle deck run for 200 us, which saved the mixer, threshold, comparator and latch
+nodes, and a short script that took every edge from it, showed the cause. Neither is part of the
+project. The leader's output edge steps the follower's U by K/(1 + K) times 0.2 VBAT, 65 mV, within
+a nanosecond or two. A follower inside that gap is captured, and its comparator decides 1.3 to 1.6
+ns after the leader's output edge with 62 to 76 mV of overdrive, whatever its gap (0.1 ns more for
+each millivolt of gap, where its own ramp takes 1.9 ns a millivolt). Its latch and driver take 5.0
+to 5.8 ns more, and the skew is 8.7 ns. During the skew the follower's VC runs on while the leader's
+turns back, so the follower's lag on the next ramp is a fixed amount less its lag on this one.
+Fitted from each rising edge to the next falling edge, the next lag is 16.4 ns less 1.08 times this
+one. Nothing pulls the lag back, and any difference between rising and falling edges drifts it until
+it passes through zero and the other side leads. Without mismatch the leader changed at 33 % of the
+edges. With mismatch the comparator offsets gave each kind of edge its own leader (side P led 76 %
+of the rising edges and none of the falling ones in sample 1), and the loops made up the duty error
+by changes of leader. Each change between a rising and a falling edge leaves 2 VBAT times the skew
+of differential area. The edge areas alone, taken as impulses through the speaker, give 12.0 and
+16.2 uV in the 10 to 15 and 15 to 20 kHz bands of the record without mismatch, against 17.1 and 19.7
+uV of speaker current, and 44 and 62 uV against 33 and 40 uV in sample 1.
+
+A smaller skew only scales the areas, and a side that leads on both kinds of edge by a threshold
+offset drops out of the drift from one period to the next. A copy of the idle deck with side M's K
+raised to 0.12 (its 320 k leg at 253 k, its own-X leg unchanged) made P lead most edges, but the
+falling skew still alternated between about 6.6 and 10.5 ns, and the noise over 3 to 20 kHz rose to
+123 uV.
+
+The fix takes the other side's edge into U through a first-order lowpass, so that the follower's U
+closes its gap at a rate comparable to that of its own ramp. It then decides later in proportion to
+its gap, and its lag no longer carries over from edge to edge. The mixer's 0.125 pF across the 320 k
+leg moves to U and VSS, sized so that VC still reaches U flat (40 k times the capacitor across it
+equals 400 k times the one to VSS), and K is unchanged at DC (window block bench, k_other 0.1013).
+The first attempt used 2.5 pF and 0.25 pF, 100 ns. In the window cell with ideal sources (a short
+deck that is not part of the project), U took 109 ns to reach half of the 65 mV step and 288 ns to
+reach 90 %, because the 320 k leg's own capacitance adds to the RC. The next lag became 10.2 ns plus
+0.25 times the last from a rising to a falling edge, and 6.5 ns plus 0.62 times the last from a
+falling to a rising edge, and in 200 us the leader did not change once, with or without mismatch.
+The pull-in was slow, however, and with six mismatch samples the skew reached 8.6 degrees, because a
+follower whose comparators sit 30 to 40 mV late needs most of 60 ns to close the gap. The second
+attempt kept the 1 pF across the 40 k and put 0.1 pF from U to VSS, 40 ns, which reaches half the
+step in 62 ns and 90 % in 166 ns. The third attempt added a wider input pair to comparator_low (w 16
+instead of 4 at l 0.35), whose offset sigma falls from 15.6 to 10.1 mV over 20 samples
+(comparator_offset bench) while its delay stays within 3.5 to 5.9 ns at the ends of its common-mode
+range at tt, ss_cold and ff_hot, against 4.0 to 6.3 ns before. In copies of the block benches a
+wider or longer pair put 2 to 3 ns on the delay of comparator_high, and larger mirrors as well took
+it past 14 ns, so comparator_high is left as it was. The third attempt is kept. Without mismatch its
+skew is 13.2 ns on both kinds of edge, the next lag is 5.1 ns plus 0.47 times the last from a rising
+to a falling edge and 11.9 ns plus 0.20 times the last from a falling to a rising edge, and the
+leader did not change in 200 us. In 60 us of each of the six mismatch samples one side led every
+edge once the start had settled (by 37 us in sample 1), with mean skews of 8 to 44 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - noise_uv without mismatch and in samples 1 and 2
+     - skew_deg without mismatch and over six samples
+     - ripple_ma without mismatch and over six samples
+     - frequency_khz, coupling 1 and 0
+     - skew_drift_deg, coupling 0
+   * - Before
+     - 16.9, 42.5, 107.5
+     - 1.13, 1.14 to 1.33
+     - 0.40, 0.34 to 0.47
+     - 341.4, 345.2
+     - 48.0
+   * - 100 ns lowpass
+     - 4.7, 6.2, 9.6
+     - 2.50, 2.95 to 8.58
+     - 0.58, 0.99 to 2.43
+     - 340.6, 344.6
+     - 46.9
+   * - 40 ns lowpass
+     - 5.3, 4.6, 9.2
+     - 1.77, 1.92 to 5.59
+     - 0.47, 0.71 to 1.50
+     - 340.3, 344.6
+     - 44.6
+   * - 40 ns lowpass, wider comparator_low pair (kept)
+     - 3.9, 4.9, 7.2
+     - 2.15, 1.29 to 4.96
+     - 0.50, 0.51 to 1.45
+     - 340.4, 344.5
+     - 47.2
+
+Each figure is at tt, and noise_uv is in microvolts over 3 to 20 kHz. The kept circuit at the other
+corners and on the other benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Kept
+   * - ss_cold, frequency_khz, skew_deg and ripple_ma, coupling 1
+     - 281.4, 1.07, 0.48
+     - 280.3, 1.86, 0.64
+   * - ff_hot, frequency_khz, skew_deg and ripple_ma, coupling 1
+     - 421.1, 1.23, 0.23
+     - 420.1, 1.83, 0.39
+   * - skew_drift_deg, coupling 0, ss_cold and ff_hot
+     - 45.8, 53.7
+     - 45.3, 47.2
+   * - thd_pct of the 10 kHz tone, tt, ss_cold and ff_hot
+     - 0.89, 1.14, 0.59
+     - 0.60, 0.84, 0.42
+   * - gain_db, tt, ss_cold and ff_hot
+     - 6.02, 6.04, 6.01
+     - 6.02, 6.04, 6.01
+   * - Integrator phase margin, tt, ss_cold and ff_hot
+     - 65.0, 70.3, 60.4
+     - 65.0, 70.2, 60.4
+   * - frequency_shift_pct, tt
+     - 1.07
+     - 1.02 (1.17 at ff_hot)
+   * - recovery_us after clipping, tt
+     - 18.1
+     - 10.9
+   * - time_us and load_ma of the three start-up sequences, tt
+     - 0 to 0.35, 9.46
+     - 0 to 0.35, 9.46
+
+The skew grows, because the follower now takes time to close its gap, from about 9 ns to 13 ns
+without mismatch and up to 44 ns in the worst of the six samples, and the ripple with it. Both stay
+well inside their rows. The 10 kHz THD falls, because near the zero crossings of the signal the skew
+now follows the lag instead of holding at one loop delay, which takes out part of the crossover
+distortion. The slower 100 ns lowpass took out more of it (0.31, 0.45 and 0.21 % at tt, ss_cold and
+ff_hot), but at the cost of the skew under mismatch. With SYNC_OFF high each side's own X passes the
+same lowpass, so both free-running frequencies move alike, and the skew drift with coupling 0 is
+about what it was.
+
+Every figure is from the schematic of the core, because its drawn layout does not match the
+schematic at present. The layout must still take the two changed mixer capacitors and the wider
+comparator_low pair. The figures came from ``signoff sim signoff/records/sweeps.toml idlenoise
+--corner tt --schematic --samples 2``, ``signoff sim signoff/samtern.toml idle --corner tt
+--schematic --at coupling=1 --samples 6``, the idle bench with ``--at coupling=0`` at tt, ss_cold
+and ff_hot, and the tone, stability, battery, recovery, window, comparator_low and comparator_offset
+benches with ``--schematic``, each run with its own ``--out`` folder. The figures before the change
+are from the same commands on the unchanged circuit.

@@ -504,7 +504,7 @@ def comparator_low():
     block.band([("pfet_lvt", 1, 0.5, ["dummy", "IB", "IB", "IB", "IB", "IB", "IB", "IB", "IB", "dummy"],
                  ["tail", "tail", "VDD", "IB", "VDD", "IB", "VDD", "tail_boost", "VDD", "tail_boost", "tail_boost"], ())],
                ["tail", "IB", "tail_boost", "VDD"])
-    block.band([("pfet_lvt", 2, 0.35, ["dummy", "INP", "INM", "INM", "INP", "dummy"],
+    block.band([("pfet_lvt", 8, 0.35, ["dummy", "INP", "INM", "INM", "INP", "dummy"],
                  ["mirror", "mirror", "tail", "first", "tail", "mirror", "mirror"], ("INM",))],
                ["mirror", "tail", "first"])
     block.band([
@@ -647,7 +647,7 @@ HALO = 9.0          # past Magic's 8 um side halo, so that no coupling is extrac
 
 # small capacitors of (size, top, bottom), each row from the axis out; side p's on the left and side m's
 # mirrored, each shared one in two halves mirrored
-MIXER_CAPS = [(22.21, "vc", "u"), (7.76, "xsel", "u")]
+MIXER_CAPS = [(22.21, "vc", "u"), (6.92, "u", "VSS")]
 CAP_ROWS = [
     [(49.89, "VREF", "VSS"), (49.89, "NTM", "VTM"), (70.56, "ref", "VSS")],
     [(31.52, "THH", "VSS"), (31.52, "THL", "VSS"), (6.92, "out", "xown"), (14.0, "xown", "VTM")] + MIXER_CAPS,
@@ -835,7 +835,7 @@ def window():
     vss = ("VSS",)
     cap_row(block, centre, CAP_ROWS[0], [vss, ("VTM",), vss], [("VREF",), ("NTM",), vss, ("VREFP", "VREFM"), vss])
     plates = cap_row(block, centre, CAP_ROWS[1], [vss, ("VTM",), vss, ("XP", "XM"), ("UP", "UM"), vss],
-                     [("THH",), ("THL",), vss, ("OUTP", "OUTM"), ("XP", "XM"), ("VCP", "VCM"), ("xsel_p", "xsel_m"), vss])
+                     [("THH",), ("THL",), vss, ("OUTP", "OUTM"), ("XP", "XM"), ("VCP", "VCM"), ("UP", "UM"), vss])
     top, block.top = block.top, plates
 
     # coupling select: side p's gates under its trunks, side m's mirrored, the SYNC_OFF inverter on the axis

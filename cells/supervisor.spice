@@ -26,8 +26,7 @@ xm16 RST ok VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * the pull-down stack takes its gates from vddok and biasok rather than from the vdd logic, which is undefined below about 1 v
 xm17 held vddok series PGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gates from the two current comparisons
 xm25 series biasok PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm18 held PGND pull VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few ua pull-up keeps hold asserted without vdd
-xm24 pull PGND VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1 held VBAT PGND sky130_fd_pr__res_xhigh_po w=0.35 l=200 $ 1.5 meg, a pull-up with no threshold that asserts hold before the drivers' logic can act, 2.4 ua once released
 xm19 heldb held PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm20 heldb held VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm21 HOLD heldb PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both drivers

@@ -88,7 +88,7 @@ xgo xother xsel sync_on sync_off vdd vss window_gate
 xgs xown xsel sync_off sync_on vdd vss window_gate
 xra1 vc ra1 vss window_r20k
 xra2 ra1 u vss window_r20k
-* The other side's edge reaches u through a lowpass of about 40 ns, while vc passes flat. A step
+* The other side's edge reaches u through a lowpass, while vc passes flat. A step
 * that captures the follower at a fixed delay leaves its lag neutral from edge to edge, and the
 * leader then changes irregularly. Pulled in at a rate comparable to that of its own ramp, the
 * follower lags by a set amount at every edge instead.
@@ -97,7 +97,7 @@ xrb1 xsel rb1 vss window_r100k
 xrb2 rb1 rb2 vss window_r100k
 xrb3 rb2 rb3 vss window_r100k
 xrb4 rb3 u vss window_r20k
-xcb u vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 0.1 pF, 40 ns across the 400 k so that vc stays compensated
+xcb u vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 0.1 pF, 400 k times it equals 40 k times xca so vc stays flat; with the leg's own capacitance x reaches half its step at u in about 60 ns
 .ends window_side
 
 .subckt window INP INN OUTP OUTM VBAT VDD VSS SYNC_OFF SP VCP UP SM VCM UM THH THL VREF VREFP VREFM VTM NTM

@@ -92,6 +92,21 @@ internal node was renamed.
 A kit nfet_01v8 of w 0.42 and l 20 um with every terminal at 0 V gave a NaN operating point at
 ss_cold. w 0.5 um works. The kit's models also stop at L 20 um.
 
+With the bridge and the drivers' last stages twice as wide, the startup bench at ff_hot with the
+bias late gave 12.4 mA of load current before switching, against the 10 mA row (CI run of commit
+9fc7b9e, and ``signoff sim signoff/samtern.toml startup --corner ff_hot --at sequence=2``). A
+copy of that run which saved the supervisor's and side p's driver nodes showed the cause. HOLD's
+pull-up was a long PMOS with its gate at PGND, which conducts only once VBAT passes its threshold,
+and the two inverters after it then need VBAT above theirs. HOLD stayed below 0.15 V until VBAT
+reached 1.15 V. At ff_hot the driver's own gates already worked at about 0.8 V, and side p's level
+shifter, started leaning to the high side, turned its PMOS on from 4.5 to 5.1 us at a VBAT of
+0.9 to 1.1 V, which put 12 mA into the speaker's inductance. The pull-up is now a 1.5 Mohm
+res_xhigh_po, which has no threshold, so held follows VBAT from the first tens of millivolts and
+HOLD is asserted by a VBAT of 0.8 V. The load current before switching is now 0.18 to 0.39 mA
+over the three sequences at tt, ss_cold and ff_hot, the release still falls at a VDD of 1.31 to
+1.42 V, and the supervisor draws 2.1 to 2.9 uA from VBAT once released (startup and supervisor
+benches at the three corners).
+
 Spurious latch flips in the simulator
 -------------------------------------
 

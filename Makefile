@@ -30,9 +30,12 @@ tables: setup
 idle: setup cosim extract
 	signoff sim signoff/samtern.toml idle --corner $(CORNER) --at coupling=1 --samples 0
 
+# both configurations run at once, so that each fills the cores that the other's longest runs leave idle
 test: setup cosim extract
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	pids=""; for config in $(CONFIGS); do signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 BLOCKS := opamp_loop opamp_noise comparator_high comparator_low latch bias window driver bridge sense supervisor
 

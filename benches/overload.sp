@@ -14,7 +14,7 @@ vinn inn_s 0 {vdd/2 - modulation*vbat/4}
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outm) v(xdut.xcore.vcp) v(xdut.xcore.vcm)
-tran 2n 120u 0 2n
+tran 2n 90u 0 2n
 wrdata overload.txt v(outp) v(outm) v(xdut.xcore.vcp) v(xdut.xcore.vcm)
 .endc
 .end

@@ -7,6 +7,7 @@ samtern start-up from zero, supplies together, battery first, or bias late
 .param t_battery=2u
 .param t_control={sequence == 1 ? 22u : 2u}
 .param t_bias={sequence == 2 ? 22u : t_control}
+.csparam stop={sequence == 0 ? 30u : 50u}
 
 vbat_src vbat_s 0 pwl(0 0 {t_battery} 0 {t_battery + 10u} {vbat})
 vdd_src vdd_s 0 pwl(0 0 {t_control} 0 {t_control + 10u} {vdd})
@@ -23,7 +24,7 @@ vinn inn_s 0 pwl(0 0 {t_control} 0 {t_control + 10u} {vdd/2})
 set wr_singlescale
 set wr_vecnames
 save v(vbat_s) v(vdd_s) v(bias_on) v(outp) v(outm) i(lspeaker)
-tran 2n 50u 0 2n uic
+tran 2n $&stop 0 2n uic
 wrdata startup.txt v(vbat_s) v(vdd_s) v(bias_on) v(outp) v(outm) i(lspeaker)
 .endc
 .end

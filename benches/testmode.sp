@@ -27,7 +27,8 @@ rtdo tdo 0 100k
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(tck) v(test) v(tdo)
-tran 2n 160u 0 2n
+* steps of up to 20 ns, because the count is judged against the edges of this same record
+tran 2n 160u 0 20n
 wrdata testmode.txt v(outp) v(tck) v(test) v(tdo)
 .endc
 .end

@@ -808,11 +808,61 @@ ff_hot), but at the cost of the skew under mismatch. With SYNC_OFF high each sid
 same lowpass, so both free-running frequencies move alike, and the skew drift with coupling 0 is
 about what it was.
 
-Every figure is from the schematic of the core, because its drawn layout does not match the
-schematic at present. The layout must still take the two changed mixer capacitors and the wider
-comparator_low pair. The figures came from ``signoff sim signoff/records/sweeps.toml idlenoise
+Every figure is from the schematic of the core, because the drawn layout did not match the
+schematic while the change was made. The layout took the two changed mixer capacitors and the
+wider comparator_low pair afterwards, and the figures on the extracted core are in *Records*. The
+figures came from ``signoff sim signoff/records/sweeps.toml idlenoise
 --corner tt --schematic --samples 2``, ``signoff sim signoff/samtern.toml idle --corner tt
 --schematic --at coupling=1 --samples 6``, the idle bench with ``--at coupling=0`` at tt, ss_cold
 and ff_hot, and the tone, stability, battery, recovery, window, comparator_low and comparator_offset
 benches with ``--schematic``, each run with its own ``--out`` folder. The figures before the change
 are from the same commands on the unchanged circuit.
+
+Simulation time of CI
+---------------------
+
+With the drawn core, the CI run of commit 9fc7b9e took 1,855 s, of which 1,548 s went to the
+whole-circuit runs of signoff/samtern.toml. With every core busy that is about 205 CPU-minutes,
+against the budget of 180. Every whole-circuit run takes steps of at most 2 ns, and at tt 73 % of the
+steps of the idle deck are set by that ceiling. A 10 us profile of the idle deck gave 3.2
+Newton iterations a step and two thirds of the time in device evaluation. Larger steps were
+tried on the idle bench at tt with coupling on (one run each, ``signoff sim`` of a scratch
+configuration). A 1 ns ceiling gave 348.75 kHz and a 2 ns ceiling the same, but 5 ns gave 352.73
+and 10 ns 358.67 kHz, because a comparator's decision then falls late within a step. The edge
+skew moved between 0.66 and 1.91 degrees over every setting tried that kept the frequency, so
+that figure carries about half a degree of numerical scatter.
+
+Two changes cut the time without shortening any record that a row reads. The first is ngspice's
+bypass option, which reuses a device's last evaluation while its terminal voltages stay within
+tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, coupling on
+     - Without bypass
+     - With bypass
+   * - idle tt, frequency_khz, skew_deg, ripple_ma, CPU time
+     - 348.75, 1.10, 0.24, 179 s
+     - 348.32, 1.91, 0.48, 125 s
+   * - idle ss_cold
+     - 290.26, 1.63, 0.55, 166 s
+     - 289.70, 1.73, 0.58, 131 s
+   * - idle ff_hot
+     - 425.89, 2.32, 0.48, 159 s
+     - 423.54, 2.28, 0.46, 134 s
+   * - tone tt, gain_db, thd_pct
+     - 6.021, 0.250
+     - 6.025, 0.261
+   * - startup ff_hot, bias late, time_us, load_ma
+     - 0.221, 0.197
+     - 0.223, 0.195
+
+The second is a step ceiling of 20 ns in the testmode bench alone, whose count is judged against
+the frequency of the same record's edges, so that a slower simulated edge moves both alike. At tt
+with coupling on it gave a count of 45 against 45.02 expected, against 44.67 with 10 ns. The
+overload record is 90 us instead of 120, because the DC input settles within two of its 12 to 15
+us periods and the figures come from the last three, and the start-up record with the supplies
+together is 30 us, as the supplies settle at 12 us. The two configurations of ``make test`` run
+at once, so that each fills the cores that the other's longest runs leave idle.
+

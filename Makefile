@@ -62,11 +62,20 @@ SWEEPS := signoff/records/sweeps.toml
 CROSSINGS := ss_cold_low,ss_hot_high,ss_hot_low,ff_hot_low,ff_hot_high,ff_cold_high,ff_cold_low
 JOBS ?= 8
 
+# the bridge sees neither VDD18 nor the passives, so it runs once at each process and temperature
+BRIDGE_CROSSINGS := ss_cold_low ss_hot_low ff_hot_low ff_cold_low
+
+# a row missed at a crossing is part of the record, so the second run goes ahead and the target fails at the end
 crossings: setup cosim extract
+	status=0; \
 	signoff sim $(SWEEPS) idle battery stability opamp_loop opamp_noise comparator_high comparator_low comparator_offset latch bias \
-		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings
-	signoff sim $(SWEEPS) window driver bridge sense supervisor \
-		--corner $(CROSSINGS) --at vbat=2.7,3.6,4.8 -j $(JOBS) --out build/records/crossings_battery
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings || status=1; \
+	signoff sim $(SWEEPS) window driver sense supervisor \
+		--corner $(CROSSINGS) --at vbat=2.7,3.6,4.8 -j $(JOBS) --out build/records/crossings_battery || status=1; \
+	for corner in $(BRIDGE_CROSSINGS); do \
+		signoff sim $(SWEEPS) bridge --corner $$corner --at vbat=2.7,3.6,4.8 --out build/records/crossings_bridge_$$corner || status=1; \
+	done; \
+	exit $$status
 
 montecarlo: setup cosim extract
 	signoff sim $(SWEEPS) idle comparator_offset opamp_loop --corner tt --samples 50 -j $(JOBS) --out build/records/montecarlo

@@ -16,19 +16,19 @@ set wr_vecnames
 alterparam vbat=2.7
 reset
 save v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
-tran 2n 45u 0 2n
+tran 2n 40u 0 2n
 wrdata battery_2.7.txt v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
 
 alterparam vbat=3.6
 reset
 save v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
-tran 2n 45u 0 2n
+tran 2n 40u 0 2n
 wrdata battery_3.6.txt v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
 
 alterparam vbat=4.8
 reset
 save v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
-tran 2n 45u 0 2n
+tran 2n 40u 0 2n
 wrdata battery_4.8.txt v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
 .endc
 .end

@@ -6,6 +6,9 @@ samtern idle, loops started about 135 degrees apart
 
 .param coupling=1
 
+* the locked loops settle within about ten periods, and the free ones need the whole record for their drift
+.csparam stop={coupling == 0 ? 60u : 45u}
+
 vinp inp_s 0 {vdd/2}
 vinn inn_s 0 {vdd/2}
 
@@ -13,7 +16,7 @@ vinn inn_s 0 {vdd/2}
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
-tran 2n 60u 0 2n
+tran 2n $&stop 0 2n
 wrdata idle.txt v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
 .endc
 .end

@@ -116,7 +116,7 @@ def skew_drift_degrees(edges, others):
     return 360.0 * abs(turns[-1] - turns[0])
 
 
-def idle_figures(record, vbat, periods=10):
+def idle_figures(record, vbat, periods=6):
     outp, outm = record["v(outp)"], record["v(outm)"]
     time = record["time"]
     hysteresis = 0.2 * vbat

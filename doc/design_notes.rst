@@ -823,46 +823,34 @@ Simulation time of CI
 
 With the drawn core, the CI run of commit 9fc7b9e took 1,855 s, of which 1,548 s went to the
 whole-circuit runs of signoff/samtern.toml. With every core busy that is about 205 CPU-minutes,
-against the budget of 180. Every whole-circuit run takes steps of at most 2 ns, and at tt 73 % of the
-steps of the idle deck are set by that ceiling. A 10 us profile of the idle deck gave 3.2
+against the budget of 180. Every whole-circuit run takes steps of at most 2 ns, and at tt 73 % of
+the steps of the idle deck are set by that ceiling. A 10 us profile of the idle deck gave 3.2
 Newton iterations a step and two thirds of the time in device evaluation. Larger steps were
 tried on the idle bench at tt with coupling on (one run each, ``signoff sim`` of a scratch
 configuration). A 1 ns ceiling gave 348.75 kHz and a 2 ns ceiling the same, but 5 ns gave 352.73
 and 10 ns 358.67 kHz, because a comparator's decision then falls late within a step. The edge
-skew moved between 0.66 and 1.91 degrees over every setting tried that kept the frequency, so
-that figure carries about half a degree of numerical scatter.
+skew moved between 0.66 and 1.59 degrees over the settings that kept the frequency, so that figure
+carries about half a degree of numerical scatter.
 
-Two changes cut the time without shortening any record that a row reads. The first is ngspice's
-bypass option, which reuses a device's last evaluation while its terminal voltages stay within
-tolerance.
+ngspice's bypass option, which reuses a device's last evaluation while its terminal voltages stay
+within tolerance, cut the idle runs by 16 to 30 % and moved the idle frequency by 0.1 to 0.6 %.
+It was set in both configurations for one set of records and then taken out again. In the
+50-sample run of the op-amp's block bench, sample 42's operating point came out with 8.5 mA of
+supply current and 13.4 mV of offset, and the same deck without bypass gave 150 uA and -0.44 mV.
+A solver setting that can accept a false operating point is not used.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run, coupling on
-     - Without bypass
-     - With bypass
-   * - idle tt, frequency_khz, skew_deg, ripple_ma, CPU time
-     - 348.75, 1.10, 0.24, 179 s
-     - 348.32, 1.91, 0.48, 125 s
-   * - idle ss_cold
-     - 290.26, 1.63, 0.55, 166 s
-     - 289.70, 1.73, 0.58, 131 s
-   * - idle ff_hot
-     - 425.89, 2.32, 0.48, 159 s
-     - 423.54, 2.28, 0.46, 134 s
-   * - tone tt, gain_db, thd_pct
-     - 6.021, 0.250
-     - 6.025, 0.261
-   * - startup ff_hot, bias late, time_us, load_ma
-     - 0.221, 0.197
-     - 0.223, 0.195
-
-The second is a step ceiling of 20 ns in the testmode bench alone, whose count is judged against
-the frequency of the same record's edges, so that a slower simulated edge moves both alike. At tt
-with coupling on it gave a count of 45 against 45.02 expected, against 44.67 with 10 ns. The
-overload record is 90 us instead of 120, because the DC input settles within two of its 12 to 15
-us periods and the figures come from the last three, and the start-up record with the supplies
-together is 30 us, as the supplies settle at 12 us. The two configurations of ``make test`` run
-at once, so that each fills the cores that the other's longest runs leave idle.
-
+The cuts kept are these. The idle record with coupling on is 45 us, and its figures come from the
+last six periods instead of ten. In the 50 samples of the mismatch run at tt made with bypass,
+the skew over the last ten periods of the first 45 us of each record was within 0.25 degrees of
+that over the last ten of the whole 60 us, higher in some samples and lower in others, and the
+mean skew of each 10 us stretch from 30 us on varied by at most 0.6 degrees within a sample.
+The record with coupling off stays at 60 us, because free_loops reads the drift over the whole
+record. The battery bench takes 40 us at each voltage, as its figure is the frequency, which
+settles within about four periods. The testmode bench takes steps of up to 20 ns, because its
+count is judged against the frequency of the same record's edges, so that a slower simulated edge
+moves both alike. At tt with coupling on it gave a count of 45 against 45.02 expected, against
+44.67 with 10 ns. The overload record is 90 us instead of 120, because the DC input settles
+within two of its 12 to 15 us periods and the figures come from the last three, and the start-up
+record with the supplies together is 30 us, as the supplies settle at 12 us. The two
+configurations of ``make test`` run at once, so that each fills the cores that the other's
+longest runs leave idle.

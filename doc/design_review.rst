@@ -98,3 +98,126 @@ case stands on the pending list (signoff/pending) under that part.
        hysteresis of 0.2 VBAT, over the count window, and prints the absolute difference from
        the decoded count. The sense stage has hysteresis against ringing.
      - test_count (testmode bench), and the doubled-count test in tests/test_measure.py.
+
+Review of the second-order integrator and of the first whole circuit
+--------------------------------------------------------------------
+
+The first whole circuit was reviewed on the transistors, as recorded in the same document
+(findings 10 to 16). Each finding is listed with what was done and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Finding
+     - Status
+   * - 10
+     - Idle frequency outside 260 to 480 kHz at the hot crossings with high passives.
+     - Fixed. Each integrator has its own reference, the MIM halves were resized to centre the
+       frequency on the drawn core, and the bridge and last driver stages are twice as wide. The
+       crossings and the 50-sample run of the idle bench are in *Records*.
+   * - 11
+     - Large signals take the integrator op-amps out of their range.
+     - Open after three attempts (design notes, Integrator overload at full modulation). The
+       overload bench and the overload_margin row stand at every corner, with the row on the
+       pending list and its best figure there. The recovery after clipping is recorded by
+       ``make recovery`` (*Records*).
+   * - 12
+     - No distortion margin on the 10 kHz tone.
+     - Fixed. tone_distortion is met at tt, tone_distortion_corners prints the THD at every
+       corner, and the trade against 11 is in the design notes.
+   * - 13
+     - SYNC_OFF does not free the two loops.
+     - Met at tt and ss_cold, open at ff_hot after three attempts (own references, the wider
+       bridge with a clean start, the mirrored layout). The free_loops row stands at every corner,
+       with its ff_hot miss on the pending list.
+   * - 14
+     - Idle battery current counted at the VBAT pin only.
+     - Fixed. battery_ma is the VBAT pin's current plus the VDD18 rail's, and the idle bench
+       prints both parts (idle_battery_current).
+   * - 15
+     - VC spans the op-amp's whole range at ss_cold and 4.8 V.
+     - Open with 11, which covers it (overload bench at ss_cold).
+   * - 16
+     - The coupled edges put noise into the audio band at idle.
+     - Fixed by the lowpass on the other side's edge in each mixer and a wider comparator_low
+       pair (design notes, Idle noise from the coupled edges). ``make idlenoise`` records it on the
+       extracted core (*Records*).
+
+Review of the integrators' own references
+-----------------------------------------
+
+A reviewer with only the specification, the plan and the change (each integrator op-amp taking
+its non-inverting input from a divider of its own) worked cases by hand and in short simulations
+of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - No.
+     - Failing case
+     - Severity
+     - Status
+   * - R1
+     - Each 10 k reference adds about 90 nV/rtHz a side at the output, and the SNR estimate falls to
+       90.2 dB at ff_hot, so the 95 dB stretch row cannot be reached with it.
+     - minor
+     - Open with snr_stretch, which waits for the model (pending).
+   * - R2
+     - Mismatch of the two-unit dividers gives about 12 mV sigma between the sides' references.
+     - serious
+     - Fixed. Each leg is nine units in a 3 by 3 group.
+   * - R3
+     - An older copy of the kit's rule deck has a 20 um MIM rule (capm.6) that the sign-off deck
+       does not carry.
+     - minor
+     - The layout keeps the sign-off deck's rules. The older rule is not checked.
+   * - R4
+     - With coupling off, the speaker current through each switch's on-resistance reaches each
+       integrator through its own feedback resistor, and pulls the free loops together over a
+       range of about 0.5 % of tau.
+     - minor
+     - Covered by free_loops at every corner.
+   * - R5
+     - A VDD18 ramp of 1 us asks the integrators for a common-mode step after the release.
+     - minor
+     - Not fixed. The startup bench ramps in 10 us. A hold delay after the release is the fix
+       if faster ramps must be met.
+
+Review of the lowpass in the mixer
+----------------------------------
+
+A reviewer with only the specification, the plan and the change (the mixer's 0.125 pF across the
+other side's leg moved to a 0.1 pF from U to VSS, and comparator_low's input pair from w 4 to w 16
+um) worked it through a behavioural model of the two coupled loops of its own and short ngspice
+runs of the mixer on kit parts. Nothing was run on the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - No.
+     - Failing case
+     - Severity
+     - Status
+   * - R6
+     - The locked skew now grows with the window difference between the sides, by about 0.9 ns
+       for each millivolt. In the reviewer's model at tt with a 40 ns loop delay, 37.5 mV of
+       window difference gives 10.1 degrees, where the flat mixer gives 5.2. The model gives 6.3
+       to 7.4 degrees over its own samples at tt, against 1.29 to 4.96 on the transistors.
+     - serious
+     - Held by in_phase and idle_ripple at every corner and by the 50-sample run of the idle
+       bench (*Records*). A shorter step response of the other side's X (10 to 20 ns) or a wider
+       comparator_high pair is the fix if a sample misses.
+   * - R7
+     - The mixer's comment gave the lowpass as 40 ns, set by the 0.1 pF. The step reaches half
+       its size in about 60 ns, set mostly by the 320 k leg's own capacitance.
+     - minor
+     - Fixed in the comment.
+
+The reviewer found the rest sound: the compensation of VC's path to within 2 % at the capacitor
+corners, the added ramp delay of 3.9 ns against 3.1, K at the switching frequency within 2 % of
+its DC value, locking up to 94 mV of window difference, the frequency with SYNC_OFF high, and
+comparator_low's headroom at 1.71 V.

@@ -83,7 +83,12 @@ Other targets: `make cosim` builds the test-mode logic for ngspice's d_cosim wit
 runs the behavioural study of the coupled loops, `make trade` prints the loop model's figures for
 each candidate integrator network, `make recovery` runs the recovery from a clipping input at tt
 and ss_cold and prints the time to lock (`recovery_us`), and `make blocks` runs each block bench
-at the typical corner. A single bench at one corner runs with
+at the typical corner. Three more targets make the records of doc/records.rst, outside CI:
+`make crossings` runs the idle, battery, stability and block benches at seven crossings of the
+specification's ranges, `make montecarlo` runs 50 mismatch samples of the idle bench and of the
+comparator and op-amp offset benches at tt, and `make idlenoise` runs the 400 us idle record at tt,
+nominal and with six mismatch samples, and prints the speaker's noise over 3 to 20 kHz. `JOBS`
+sets how many simulations each runs at once (8 by default). A single bench at one corner runs with
 `signoff sim signoff/samtern.toml BENCH --corner tt`. `make layout` draws the modulator core and
 its blocks into build/gds/, and `make picture` remakes doc/core_layout.png from the drawn core.
 After `make extract`, `python3 layout/couplings.py build/extracted/core.spice` lists the largest
@@ -103,6 +108,6 @@ side to THH, THL, VTM, VREF and NTM.
 | model/ | the behavioural model of the coupled loops |
 | tools/ | the gm/ID and delay table generator |
 | layout/ | the gdstk script that draws the modulator core, the scripts of its picture, its reduction for simulation and its list of couplings between the sides |
-| signoff/ | the configuration, the locked limits and the open items |
-| doc/ | design review, design notes |
+| signoff/ | the configurations, the locked limits and the open items, and records/sweeps.toml for the records made outside CI |
+| doc/ | design review, design notes, records, and the picture of the drawn core |
 | tests/ | pytest tests, tests/faults/ the planted faults |

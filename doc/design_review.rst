@@ -142,8 +142,8 @@ The first whole circuit was reviewed on the transistors, as recorded in the same
    * - 16
      - The coupled edges put noise into the audio band at idle.
      - Fixed by the lowpass on the other side's edge in each mixer and a wider comparator_low
-       pair (design notes, Idle noise from the coupled edges). ``make idlenoise`` records it on the
-       extracted core (*Records*).
+       pair (design notes, Idle noise from the coupled edges). The figures are from the schematic of
+       the core; the 400 us record on the extracted core has not been run.
 
 Review of the integrators' own references
 -----------------------------------------
@@ -208,9 +208,10 @@ runs of the mixer on kit parts. Nothing was run on the whole circuit.
        window difference gives 10.1 degrees, where the flat mixer gives 5.2. The model gives 6.3
        to 7.4 degrees over its own samples at tt, against 1.29 to 4.96 on the transistors.
      - serious
-     - Held by in_phase and idle_ripple at every corner and by the 50-sample run of the idle
-       bench (*Records*). A shorter step response of the other side's X (10 to 20 ns) or a wider
-       comparator_high pair is the fix if a sample misses.
+     - Seen on the transistors. In the 50-sample run of the idle bench at tt the skew reaches
+       9.36 degrees in sample 16 against the 10 degree row (*Records*). Held by in_phase and
+       idle_ripple, but with little margin in the tail. A shorter step response of the other
+       side's X (10 to 20 ns) or a wider comparator_high pair is the fix to try.
    * - R7
      - The mixer's comment gave the lowpass as 40 ns, set by the 0.1 pF. The step reaches half
        its size in about 60 ns, set mostly by the 320 k leg's own capacitance.

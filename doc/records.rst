@@ -1,12 +1,11 @@
 Records
 =======
 
-These runs are made outside CI, once the circuit is settled. Each was run on commit 70752e6
+These runs are made outside CI, once the circuit is settled. Each was run on commit ddb2f18
 (the configuration signoff/records/sweeps.toml, which adds the crossing corners and the
 statistics to signoff/samtern.toml). Every whole-circuit run simulates the extraction of the
 drawn core, reduced by ``make extract``, with the schematics of the bias, supervisor, drivers,
-bridge and sense stage. The runs use the solver settings of CI, bypass included (design notes,
-Simulation time of CI).
+bridge and sense stage. The runs use the solver settings of CI.
 
 Crossings
 ---------
@@ -37,8 +36,8 @@ Each crossing is at 3.6 V unless the bench sweeps the battery.
      - ff, 1.89 V, -20 C, low
 
 The idle frequency stays inside 260 to 480 kHz at every crossing and battery voltage. Its
-extremes are 267.8 kHz at ff_hot_high and 2.7 V and 459.8 kHz at ss_cold_low and 4.8 V (battery
-bench), a spread of 1.72 centred on 351 kHz.
+extremes are 267.8 kHz at ff_hot_high and 2.7 V and 461.7 kHz at ff_cold_low and 4.8 V (battery
+bench), a spread of 1.72 centred on 352 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -51,62 +50,65 @@ bench), a spread of 1.72 centred on 351 kHz.
      - skew_drift_deg, coupling off
      - phase_margin_deg, least
    * - ss_cold_low
-     - 457.11, 462.52
-     - 2.08
-     - 0.45
-     - 0.57
-     - 19.1
+     - 458.32, 463.61
+     - 2.09
+     - 0.44
+     - 0.56
+     - 20.0 (missed)
      - 47.6
    * - ss_hot_high
-     - 271.65, 276.39
-     - 1.68
-     - 0.60
-     - 0.71
-     - 17.1
+     - 272.09, 276.98
+     - 1.56
+     - 0.48
+     - 0.67
+     - 20.2 (missed)
      - 51.6
    * - ss_hot_low
-     - 425.65, 430.89
-     - 2.07
-     - 0.47
-     - 0.92
-     - 20.2 (missed)
+     - 426.94, 432.35
+     - 1.98
+     - 0.45
+     - 0.94
+     - 22.6 (missed)
      - 47.0
    * - ff_hot_low
-     - 421.65, 426.91
-     - 2.11
+     - 423.67, 428.84
+     - 2.03
      - 0.43
-     - 0.60
-     - 24.6 (missed)
+     - 0.74
+     - 21.1 (missed)
      - 48.3
    * - ff_hot_high
-     - 268.38, 273.11
-     - 1.69
-     - 0.58
-     - 0.45
-     - 16.9
+     - 269.06, 273.75
+     - 1.61
+     - 0.53
+     - 0.53
+     - 17.1
      - 53.2
    * - ff_cold_high
-     - 288.11, 292.99
-     - 1.99
-     - 0.57
-     - 0.36
-     - 19.7
+     - 288.40, 293.31
+     - 1.56
+     - 0.42
+     - 0.52
+     - 11.7
      - 56.2
    * - ff_cold_low
-     - 456.27, 462.06
-     - 2.41
-     - 0.43
-     - 0.81
-     - 7.6
-     - 49.3
+     - 458.65, 463.55
+     - 2.48
+     - 0.48
+     - 0.96
+     - 26.0 (missed)
+     - 49.4
 
 Every locked row that these benches print is met at every crossing. The project's own
-free_loops row (at most 20 degrees of skew drift with coupling off) is missed at ss_hot_low and
-ff_hot_low, the hot crossings with low passives, as it is at ff_hot. That miss is not mended and
-stands on the pending list with the ff_hot one. The op-amp in its block bench keeps 62.5 to 73.9
-degrees and 7.2 to 10.8 MHz, and its input noise averaged over 20 Hz to 20 kHz is 8.0 to 11.2 nV/rtHz. The comparators decide within
-2.3 to 5.5 ns (comparator_high) and 4.2 to 5.4 ns (comparator_low), and every output, latch and
-bias current is valid at every crossing.
+free_loops row (at most 20 degrees of skew drift with coupling off) is missed at five of the seven
+crossings, by up to 26.0 degrees at ff_cold_low, as it is at ff_hot. That miss is not mended and
+stands on the pending list with the ff_hot one. A first set of these records, made with ngspice's
+bypass option (design notes, Simulation time of CI), gave 7.6 to 24.6 degrees for the same figure,
+so it moves by several degrees with the solver's settings. The op-amp in its block bench keeps
+62.5 to 74.0 degrees at 7.2 to 10.8 MHz, and its input noise averaged over 20 Hz to 20 kHz is 8.0
+to 11.2 nV/rtHz. The comparators decide within 2.0 to 5.5 ns (comparator_high) and 4.2 to 5.3 ns
+(comparator_low), and every comparator output, latch function and bias current is valid at every
+crossing.
 
 The blocks that see VBAT, at every crossing and at 2.7, 3.6 and 4.8 V (the bridge at the four
 pairs of process and temperature, as it sees neither VDD18 nor the passives):
@@ -148,7 +150,7 @@ pairs of process and temperature, as it sees neither VDD18 nor the passives):
      - 8
    * - supervisor
      - VDD18 at release, V
-     - 1.312, ff_hot_high 2.7 V
+     - 1.312, ff_hot_low 2.7 V
      - 1.423, ss_cold_low 4.8 V
    * - supervisor
      - VBAT current once released, uA
@@ -156,4 +158,77 @@ pairs of process and temperature, as it sees neither VDD18 nor the passives):
      - 3.82, ff_cold_low 4.8 V
 
 The coupling_factor row (0.095 to 0.105) is met at every point, HOLD stays asserted without VDD18
-and without the bias at every point, and RST leads HOLD's release by 19.9 to 30.5 ns.
+and without the bias at every point, and RST leads HOLD's release by 20.2 to 30.8 ns.
+
+Mismatch
+--------
+
+``make montecarlo`` runs 50 fixed-seed mismatch samples at tt of the idle bench (coupling on) and
+of the comparator_offset and opamp_loop block benches. Every run gave its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least, sample
+     - Most, sample
+   * - idle frequency_khz
+     - 351.6
+     - 4.9
+     - 341.0, 17
+     - 362.2, 46
+   * - idle skew_deg (row at most 10)
+     - 3.77
+     - 2.26
+     - 1.26, 43
+     - 9.36, 16
+   * - idle ripple_ma (row at most 5)
+     - 1.03
+     - 0.61
+     - 0.23, 17
+     - 2.64, 16
+   * - idle offset_mv
+     - 0.22
+     - 6.64
+     - -18.75, 33
+     - 14.14, 42
+   * - idle battery_ma (row at most 2)
+     - 1.009
+     - 0.007
+     - 0.995, 3
+     - 1.024, 33
+   * - comparator_high offset, mV
+     - -1.84
+     - 7.64
+     - -22.93, 34
+     - 18.62, 43
+   * - comparator_low offset, mV
+     - -1.45
+     - 9.85
+     - -26.98, 5
+     - 17.27, 7
+   * - op-amp offset, mV
+     - -0.17
+     - 0.36
+     - -0.83, 7
+     - 0.63, 3
+
+Every sample meets the idle rows, but the skew of sample 16 comes to 9.36 degrees against the
+10 degree row, which is the tail that the review of the mixer's lowpass foresaw (R6 in *Design
+review*). The op-amp keeps 65.2 to 68.9 degrees of phase margin and 137 to 150 uA over the 50
+samples. An earlier set of these runs, made with ngspice's bypass option, lost sample 42 of the
+op-amp bench to a false operating point (design notes, Simulation time of CI).
+
+Recovery after clipping
+-----------------------
+
+``make recovery`` gives 16.6 us at tt and 14.0 us at ss_cold from the end of the clipping input
+until both sides switch in phase at the idle frequency again, against 20 us.
+
+Idle noise
+----------
+
+``make idlenoise`` was not run on the extracted core in this state of the project. The figures
+on the schematic of the core are in the design notes (Idle noise from the coupled edges).

@@ -26,6 +26,17 @@ tester clocks and reads the count out serially.
 
 ## Results
 
+The modulator core is drawn (layout/core.py, doc/core_layout.png) in 585 by 973 um, an area of
+0.569 mm2 (signoff/core.toml, core.area_um2), and passes DRC and LVS. Every whole-circuit bench
+now simulates its extraction, reduced by `make extract`, with the schematics of the other cells.
+The figures of that circuit at the seven crossings and under 50 mismatch samples are in
+doc/records.rst, each with the command and commit that made it. The table below is still that of
+the schematic of the core, from earlier CI runs. The CI run of this state, with its wall time and
+CPU-minutes, has not been made yet, so neither figure is stated here.
+
+### Schematic of the core, earlier runs
+
+
 Figures from the CI runs of commits 19550b3 and af09482 (`bash .ci/run` on a clean clone, on this
 machine's 8 cores), which gave the same figures and both ended `signoff run signoff/samtern.toml`
 with SIGNOFF OPEN. Every figure below is from the transistor schematic, at tt, ss_cold (ss,

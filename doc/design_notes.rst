@@ -818,6 +818,15 @@ and ff_hot, and the tone, stability, battery, recovery, window, comparator_low a
 benches with ``--schematic``, each run with its own ``--out`` folder. The figures before the change
 are from the same commands on the unchanged circuit.
 
+On the extracted core, ``make idlenoise`` (commit 856649a, *Records*) gives 2.29 uV over 3 to 20 kHz
+without mismatch and 0.34 to 8.54 uV over the six mismatch samples, against 3.9, 4.9 and 7.2 uV on
+the schematic of the kept circuit and 16.9, 42.5 and 107.5 uV before the change. The spectrum still
+rises with frequency: without mismatch 6.8 and 7.1 nV/rtHz below 10 kHz and 22.7 and 21.7 nV/rtHz
+from 10 to 20 kHz, and in the worst sample (4) 113 nV/rtHz from 15 to 20 kHz. Each run is under the
+22 uV that the thermal noise of the budgets would give over the same band. At first the record
+stopped at signoff's default of 30 minutes a run, with seven runs at once on the extracted core;
+the records' configuration now allows the idlenoise bench 90 minutes, and each run took 46 to 56.
+
 Simulation time of CI
 ---------------------
 

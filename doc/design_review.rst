@@ -130,8 +130,9 @@ The first whole circuit was reviewed on the transistors, as recorded in the same
    * - 13
      - SYNC_OFF does not free the two loops.
      - Met at tt and ss_cold, open at ff_hot after three attempts (own references, the wider
-       bridge with a clean start, the mirrored layout). The free_loops row stands at every corner,
-       with its ff_hot miss on the pending list.
+       bridge with a clean start, the mirrored layout), and missed at five of the seven crossings
+       (*Records*, Crossings). The free_loops row stands at every corner, with its ff_hot miss and
+       the crossings on the pending list.
    * - 14
      - Idle battery current counted at the VBAT pin only.
      - Fixed. battery_ma is the VBAT pin's current plus the VDD18 rail's, and the idle bench
@@ -142,8 +143,9 @@ The first whole circuit was reviewed on the transistors, as recorded in the same
    * - 16
      - The coupled edges put noise into the audio band at idle.
      - Fixed by the lowpass on the other side's edge in each mixer and a wider comparator_low
-       pair (design notes, Idle noise from the coupled edges). The figures are from the schematic of
-       the core; the 400 us record on the extracted core has not been run.
+       pair (design notes, Idle noise from the coupled edges). ``make idlenoise`` on the extracted
+       core gives 2.29 uV over 3 to 20 kHz without mismatch and at most 8.54 uV over six mismatch
+       samples, against 16.9 to 107.5 uV before (*Records*, Idle noise).
 
 Review of the integrators' own references
 -----------------------------------------

@@ -1,11 +1,12 @@
 Records
 =======
 
-These runs are made outside CI, once the circuit is settled. Each was run on commit ddb2f18
-(the configuration signoff/records/sweeps.toml, which adds the crossing corners and the
-statistics to signoff/samtern.toml). Every whole-circuit run simulates the extraction of the
-drawn core, reduced by ``make extract``, with the schematics of the bias, supervisor, drivers,
-bridge and sense stage. The runs use the solver settings of CI.
+These runs are made outside CI, once the circuit is settled. The crossings, mismatch and recovery
+runs were made on commit ddb2f18 and the idle noise record on commit 856649a. The crossings,
+mismatch and idle noise runs use the configuration signoff/records/sweeps.toml, which adds the
+crossing corners and the statistics to signoff/samtern.toml. Every whole-circuit run simulates the
+extraction of the drawn core, reduced by ``make extract``, with the schematics of the bias,
+supervisor, drivers, bridge and sense stage. The runs use the solver settings of CI.
 
 Crossings
 ---------
@@ -230,5 +231,66 @@ until both sides switch in phase at the idle frequency again, against 20 us.
 Idle noise
 ----------
 
-``make idlenoise`` was not run on the extracted core in this state of the project. The figures
-on the schematic of the core are in the design notes (Idle noise from the coupled edges).
+``make idlenoise`` runs the idlenoise bench (the idle bench with coupling on, 400 us at tt) without
+mismatch and with the six fixed mismatch samples of CI, and takes the speaker current times 8 ohm
+after 60 us through a Hann window. It was run on commit 856649a, which differs from ddb2f18 only in
+the records' configuration, the open list and the documents, with seven runs at once; each run took 46 to 56
+minutes. The figure is the noise over 3 to 20 kHz; the four bands beside it are its spectrum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - noise_uv, 3 to 20 kHz
+     - 3 to 6 kHz, nV/rtHz
+     - 6 to 10 kHz, nV/rtHz
+     - 10 to 15 kHz, nV/rtHz
+     - 15 to 20 kHz, nV/rtHz
+   * - no mismatch
+     - 2.29
+     - 6.8
+     - 7.1
+     - 22.7
+     - 21.7
+   * - sample 1
+     - 0.34
+     - 1.9
+     - 1.4
+     - 2.7
+     - 3.4
+   * - sample 2
+     - 3.63
+     - 7.1
+     - 8.2
+     - 33.7
+     - 37.7
+   * - sample 3
+     - 5.23
+     - 11.4
+     - 2.3
+     - 59.0
+     - 43.5
+   * - sample 4
+     - 8.54
+     - 5.0
+     - 9.9
+     - 40.7
+     - 113.3
+   * - sample 5
+     - 0.80
+     - 0.7
+     - 1.7
+     - 10.2
+     - 4.7
+   * - sample 6
+     - 0.76
+     - 0.6
+     - 0.6
+     - 8.3
+     - 6.8
+
+Every run is below the 22 uV over the same band that the 168 nV/rtHz of thermal noise in the
+budgets of *Samtern architecture* (Budgets) would give; ngspice's transient has no device noise,
+so these figures are the edges' part alone. ``signoff sim`` labels the rows "measured on the
+schematic", because the bias, supervisor, drivers, bridge and sense stage have no layout; the core
+in every run is its reduced extraction.

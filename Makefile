@@ -30,10 +30,16 @@ tables: setup
 idle: setup cosim extract
 	signoff sim signoff/samtern.toml idle --corner $(CORNER) --at coupling=1 --samples 0
 
-# both configurations run at once, so that each fills the cores that the other's longest runs leave idle
+# Both configurations run at once, the core's on one core and the whole circuit's on four. On this
+# machine an idle run took 274 s alone, 313 to 345 s among four and 781 s among eight, so more runs
+# at once cost CPU time without saving wall time (design notes, Simulation time of CI).
+SIGNOFF_JOBS_core := 1
+SIGNOFF_JOBS_samtern := 4
+
 test: setup cosim extract
 	$(PYTHON) -m pytest -q tests
-	pids=""; for config in $(CONFIGS); do signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	pids=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		signoff run $$config -j $$(case $$name in core) echo $(SIGNOFF_JOBS_core);; *) echo $(SIGNOFF_JOBS_samtern);; esac) > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 

@@ -867,10 +867,17 @@ longest runs leave idle.
 The CI run of commit c46b58d on a clean clone, on a machine of this kind with an 8-core AMD EPYC
 of the first generation, took 4,499 s for the test command and 498 CPU-minutes, and failed: three
 testmode runs and two tone runs had not finished after signoff's 30 minutes a run, with every
-core busy. The same idle run (idle bench, tt, coupling on) took 274 s alone, 313 to 345 s as one
+core busy. The same idle run (idle bench, tt, coupling on) took 274 s alone, 313 to 369 s as one
 of four runs at once and 781 s as one of eight, so on this machine eight runs at once buy no wall
 time and cost nearly three times the CPU time of each run. The runs share 8 MB of last-level
 cache, and each ngspice run holds about 240 MB. ``make test`` now runs the core's configuration
 on one core and the whole circuit's on four. The earlier figure of 1,341 s for the same
 simulations came from CI's own run of commit da42c2a, on a machine whose kind of processor was
 not read.
+
+With four runs at once, the CI run of commit 79f3720 passed on a clean clone of this machine, in
+5,449 s and 385 CPU-minutes. Each testmode run took 1,035 to 1,432 s and each tone run 1,230 to
+1,520 s, beyond the 10 CPU-minutes a run of the plan, and the idle runs 275 to 447 s. Neither the
+30 minutes nor the 180 CPU-minutes is met on this machine; that stands on the open list. The
+work left for that is in the longest decks: the testmode record of 160 us and the tone record of
+220 us.

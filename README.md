@@ -28,43 +28,47 @@ tester clocks and reads the count out serially.
 
 The modulator core is drawn (layout/core.py, doc/core_layout.png) in 585 by 973 um, an area of
 0.569 mm2 (signoff/core.toml, core.area_um2), and passes DRC and LVS. Every whole-circuit bench
-now simulates its extraction, reduced by `make extract`, with the schematics of the other cells.
-The figures of that circuit at the seven crossings and under 50 mismatch samples are in
-doc/records.rst, each with the command and commit that made it. The table below is still that of
-the schematic of the core, from earlier CI runs. The CI run of this state, with its wall time and
-CPU-minutes, has not been made yet, so neither figure is stated here.
+simulates its extraction, reduced by `make extract`, with the schematics of the bias, supervisor,
+drivers, bridge and sense stage; `signoff` calls these figures "on the schematic", because those
+cells have no layout. The figures of that circuit at seven crossings of the specification's
+ranges, under 50 mismatch samples, after clipping and over a 400 us idle record are in
+doc/records.rst, each with the command and commit that made it.
 
-### Schematic of the core, earlier runs
+### Extracted core, CI run of commit 79f3720
 
-
-Figures from the CI runs of commits 19550b3 and af09482 (`bash .ci/run` on a clean clone, on this
-machine's 8 cores), which gave the same figures and both ended `signoff run signoff/samtern.toml`
-with SIGNOFF OPEN. Every figure below is from the transistor schematic, at tt, ss_cold (ss,
--20 C, 1.71 V, passives high) and ff_hot (ff, 85 C, 1.89 V, passives low), and at 3.6 V unless
-the row sweeps the battery. No layout is drawn yet.
+Figures from the CI run of commit 79f3720 (`bash .ci/run` on a clean clone, on this machine's 8
+cores), at tt, ss_cold (ss, -20 C, 1.71 V, passives high) and ff_hot (ff, 85 C, 1.89 V, passives
+low), at 3.6 V unless the row sweeps the battery. The idle ripple under mismatch comes from the
+core's configuration, signoff/core.toml, which ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Idle switching frequency, coupling on and off | 260 to 480 kHz | 277.7 kHz (range 277.7 to 408.0) | ss_cold, coupling on | met |
-| Idle frequency shift, 2.7 to 4.8 V | at most 10 % | 0.75 % | ff_hot | met |
-| Idle load ripple, RMS, 6 mismatch samples | at most 5 mA | 0.49 mA | tt, sample 1 | met (schematic, not the extracted core) |
-| Idle battery current | at most 2 mA | 0.207 mA | tt | met |
-| Test-mode count error, coupling on and off | at most 2 counts | 0.81 | tt, coupling off | met |
-| Gain at 10 kHz, 0.1 W level, in-phase component | 5.5 to 6.5 dB | 6.04 dB (range 6.01 to 6.04) | ss_cold | met |
-| Idle edge skew, coupling on | at most 10 degrees | 1.20 degrees | ff_hot | met |
-| THD of the 10 kHz tone, last period | at most 1 % | 0.96 % | tt | met |
-| Phase margin of every op-amp loop | at least 45 degrees | 63.0 degrees | ff_hot | met |
-| Start-up time, three sequences | at most 50 us | 0.13 us | ss_cold, bias late | met |
-| Load current before switching, three sequences | at most 10 mA | 6.2 mA | ff_hot, battery first | met |
-| Output offset, untrimmed, 6 samples | reported | -2.3 to 11.7 mV | tt | measured |
+| Idle switching frequency, coupling on and off | 260 to 480 kHz | 290.3 kHz (range 290.3 to 430.8) | ss_cold, coupling on | met |
+| Idle frequency shift, 2.7 to 4.8 V | at most 10 % | 1.00 % | ff_hot | met |
+| Idle load ripple, RMS, 6 mismatch samples | at most 5 mA | 0.84 mA | tt, sample 1 | met |
+| Idle battery current, VBAT pin and VDD18 rail | at most 2 mA | 1.009 mA (0.365 and 0.644) | tt | met |
+| Test-mode count error, coupling on and off | at most 2 counts | 0.39 | ss_cold, coupling on | met |
+| Gain at 10 kHz, 0.1 W level, in-phase component | 5.5 to 6.5 dB | 6.01 to 6.03 dB | ff_hot, ss_cold | met |
+| Idle edge skew, coupling on | at most 10 degrees | 2.26 degrees | ff_hot | met |
+| THD of the 10 kHz tone, last period | at most 1 % at tt | 0.25 % (0.36 at ss_cold, 0.17 at ff_hot) | tt | met |
+| Phase margin of every op-amp loop | at least 45 degrees | 48.95 degrees (least of 48.95 to 65.95) | ff_hot, integrator loop | met |
+| Start-up time, three sequences | at most 50 us | 0.51 us | ss_cold, bias late | met |
+| Load current before switching, three sequences | at most 10 mA | 0.39 mA | ss_cold, supplies together | met |
+| Output offset, untrimmed, 6 samples | reported | -2.59 to 3.71 mV | tt | measured |
+| Project's own: idle frequency and gain at tt | 260 to 480 kHz, 5.5 to 6.5 dB | 348.8 kHz, 6.02 dB | tt | met |
+| Project's own: coupling factor of each mixer | 0.095 to 0.105 | 0.1000 to 0.1020 | ss_cold, ff_hot | met |
+| Project's own: skew drift with coupling off | at most 20 degrees | 28.5 degrees (19.2 at tt, 16.0 at ss_cold) | ff_hot | missed, on the open list |
+| Project's own: op-amp margin at m = 0.85 | at least 0 mV | -249.7 mV (-249.4 at tt, -248.2 at ff_hot) | ss_cold | missed, on the open list |
 | THD+N at 1 kHz, SNR, model agreement (model) | | | | open: the model is not built |
 | Test-mode logic bench, reset test, flow slack and violations | | | | open: not built |
 
-The CI run of commit af09482, with nothing else running on the machine, took 18.4 minutes of
-wall time (1,106 s for `make test`). Its whole-circuit runs took 103 CPU-minutes together, and
-the longest single run (testmode at ff_hot) took 7.6 minutes, within the budget of 10
-CPU-minutes a run. In the run of commit 19550b3, with another simulation running beside it,
-the testmode runs took up to 12.4 minutes.
+That CI run passed on a clean clone: core SIGNOFF PASS, and samtern SIGNOFF OPEN with every
+failure on the open list. It took 5,449 s of wall time for the test command and 385 CPU-minutes
+(the `times` that .ci/run prints), against the aim of 30 minutes and 180 CPU-minutes, which is not
+met on this machine and stands on the open list (ci_time). The longest runs were the testmode runs
+(1,035 to 1,432 s each) and the tone runs (1,230 to 1,520 s), four at a time. The CI run of commit
+c46b58d, with eight runs at once, took 4,499 s and 498 CPU-minutes and failed, as five runs passed
+signoff's 30 minutes a run (design notes, Simulation time of CI).
 
 ## Set-up and use
 

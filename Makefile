@@ -31,8 +31,8 @@ idle: setup cosim extract
 	signoff sim signoff/samtern.toml idle --corner $(CORNER) --at coupling=1 --samples 0
 
 # Both configurations run at once, the core's on one core and the whole circuit's on four. On this
-# machine an idle run took 274 s alone, 313 to 369 s among four and 781 s among eight, so more runs
-# at once cost CPU time without saving wall time (design notes, Simulation time of CI).
+# machine an idle run took 274 s alone, 313 to 369 s among four and 781 s among eight, and with eight
+# at once five runs passed signoff's 30 minutes a run (design notes, Simulation time of CI).
 SIGNOFF_JOBS_core := 1
 SIGNOFF_JOBS_samtern := 4
 

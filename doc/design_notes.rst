@@ -868,8 +868,8 @@ The CI run of commit c46b58d on a clean clone, on a machine of this kind with an
 of the first generation, took 4,499 s for the test command and 498 CPU-minutes, and failed: three
 testmode runs and two tone runs had not finished after signoff's 30 minutes a run, with every
 core busy. The same idle run (idle bench, tt, coupling on) took 274 s alone, 313 to 369 s as one
-of four runs at once and 781 s as one of eight, so on this machine eight runs at once buy no wall
-time and cost nearly three times the CPU time of each run. The runs share 8 MB of last-level
+of four runs at once and 781 s as one of eight, so on this machine eight runs at once cost nearly
+three times the CPU time of each run. The runs share 8 MB of last-level
 cache, and each ngspice run holds about 240 MB. ``make test`` now runs the core's configuration
 on one core and the whole circuit's on four. The earlier figure of 1,341 s for the same
 simulations came from CI's own run of commit da42c2a, on a machine whose kind of processor was

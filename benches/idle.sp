@@ -6,8 +6,9 @@ samtern idle, loops started about 135 degrees apart
 
 .param coupling=1
 
-* the locked loops settle within about ten periods, and the free ones need the whole record for their drift
-.csparam stop={coupling == 0 ? 60u : 45u}
+* the locked loops are in phase by 15 us at every corner and mismatch sample of the CI runs, and the
+* figures come from the last six periods; the free ones need the whole record for their drift
+.csparam stop={coupling == 0 ? 60u : 38u}
 
 vinp inp_s 0 {vdd/2}
 vinn inn_s 0 {vdd/2}

@@ -7,7 +7,8 @@ samtern start-up from zero, supplies together, battery first, or bias late
 .param t_battery=2u
 .param t_control={sequence == 1 ? 22u : 2u}
 .param t_bias={sequence == 2 ? 22u : t_control}
-.csparam stop={sequence == 0 ? 30u : 50u}
+* each record ends 10 us or more after the last supply settles, past three periods in phase at ss_cold
+.csparam stop={sequence == 0 ? 26u : sequence == 1 ? 46u : 40u}
 
 vbat_src vbat_s 0 pwl(0 0 {t_battery} 0 {t_battery + 10u} {vbat})
 vdd_src vdd_s 0 pwl(0 0 {t_control} 0 {t_control + 10u} {vdd})

@@ -881,3 +881,61 @@ With four runs at once, the CI run of commit 79f3720 passed on a clean clone of 
 30 minutes nor the 180 CPU-minutes is met on this machine; that stands on the open list. The
 work left for that is in the longest decks: the testmode record of 160 us and the tone record of
 220 us.
+
+A profile of 10 us of the idle deck at tt on this machine (ngspice's rusage, one run alone) took
+46 s, of which 70 % went to loading the matrix, that is to evaluating the transistors, with 3.2
+Newton iterations a time point and 13 % of the points rejected. No solver setting was found that
+cuts this without moving the figures, so the third attempt shortened every record to what its
+figures need, keeping every row, corner and sample. The waveforms of the CI run of commit 79f3720
+were cut at earlier times and measured again with benches/measure.py, which gives what a shorter
+run gives, because a transient is causal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Record
+     - What the cut records showed
+   * - idle, coupling on
+     - 45 to 38 us
+     - every run of CI, with the six samples, is in phase by 15 us. At 35 us the frequency is
+       within 0.05 %, the skew within 0.15 degrees and the ripple within 0.04 mA of the 45 us
+       figures, and ss_cold is the last to lock (9.3 degrees at 30 us, 1.60 at 35 us)
+   * - tone
+     - 220 to 125 us
+     - gain and THD come from the last period instead of the last two. The period from 25 to
+       125 us gives THD within 0.02 % of the period from 120 to 220 us at every corner (0.257
+       against 0.250 % at tt, 0.351 against 0.357 % at ss_cold, 0.192 against 0.172 % at ff_hot)
+       and the same gain within 0.001 dB
+   * - battery
+     - 3 × 40 to 3 × 32 us
+     - ss_cold settles last (298.2 kHz at 25 us, 291.7 at 30 us, 290.2 at 40 us); the shift
+       stays at 0.39 % there and 0.69 % at tt, and falls from 1.00 to 0.84 % at ff_hot
+   * - overload
+     - 90 to 60 us
+     - the margin is the same to 0.01 mV and the frequency within 0.2 kHz at every corner
+   * - startup
+     - 30, 50, 50 to 26, 46, 40 us
+     - every time and load current is unchanged at 24, 44 and 34 us, the shortest cuts that still
+       hold three periods in phase after the last supply at ss_cold
+
+The idle record with coupling off stays at 60 us, because its figure is the drift over the whole
+record. The tone bench run on its own at tt with the shorter record (``signoff sim
+signoff/samtern.toml tone --corner tt``) gave a gain of 6.020 dB and a THD of 0.257 %, as the cut
+record said, in 7 minutes of simulation against 25 minutes among four runs in CI.
+
+The testmode record cannot be cut: its window is 128 TCK periods, and the frame follows 16
+periods later. Its steps were examined instead, on copies of the CI run's testmode deck at tt
+run outside signoff for 6 to 12 us (these copies are not part of the project). Without the
+test-mode logic, the deck with steps of up to 20 ns took 2,139 time points for 12 us, but within
+6 us it moved an edge of OUTP by 124 ns and gave OUTM an extra edge, against the idle deck with
+steps of up to 2 ns. With the logic, or with a single adc_bridge
+on a constant node and nothing else of XSPICE, ngspice took 3.5 times as many points at each
+edge, and the edges fell within 2 ns of the idle deck's. The event-driven instances make the
+step control near each edge as careful as the 2 ns ceiling, so the testmode bench costs about
+what an idle record of its length costs, and there is nothing to gain there without losing
+accuracy.
+
+These cuts save about a sixth of CI's simulation, against the more than half that the 180
+CPU-minutes need on this machine, so CI time stays on the open list after three attempts
+(device bypass and the first shortened records, four runs at once, and these records).

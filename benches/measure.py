@@ -228,8 +228,8 @@ def recovery_figures(record, vbat, periods=3, limit_deg=10.0, tolerance=0.05, re
     return figures
 
 
-def tone_figures(record, frequency, periods=2, harmonics=10):
-    """Gain from the output's component in phase with the input, and THD of the last period."""
+def tone_figures(record, frequency, periods=1, harmonics=10):
+    """Gain from the output's component in phase with the input over the last periods, and THD of the last one."""
     time = record["time"]
     stop = time[-1]
     start = stop - periods / frequency
@@ -248,6 +248,21 @@ def tone_figures(record, frequency, periods=2, harmonics=10):
     last = np.fft.rfft(output[-512:])
     distortion = math.sqrt(sum(abs(last[k]) ** 2 for k in range(2, harmonics + 1))) / abs(last[1])
     return {"gain_db": 20 * math.log10(max(in_phase, 1e-5)), "thd_pct": 100 * distortion}
+
+
+def thdn_percent(record, frequency, band=20e3, points=4096):
+    """THD+N of the last period: every bin from the second harmonic up to the band, against the fundamental."""
+    time = record["time"]
+    stop = time[-1]
+    start = stop - 1 / frequency
+    if start < time[0]:
+        raise BadRecord("the record is shorter than one period of the tone")
+    grid = start + np.arange(points) * (stop - start) / points
+    bins = np.fft.rfft(np.interp(grid, time, record["v(out_filtered)"]))
+    if abs(bins[1]) == 0:
+        raise BadRecord("the output has no component at the tone")
+    last = int(band / frequency)
+    return 100 * math.sqrt(float(np.sum(np.abs(bins[2:last + 1]) ** 2))) / abs(bins[1])
 
 
 def decode_frame(time, tck, tdo, after, bits=8):
@@ -327,7 +342,7 @@ def report(figures):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: measure.py idle|idlenoise|battery|tone|testmode|startup|overload|recovery")
+        raise SystemExit("usage: measure.py idle|idlenoise|battery|tone|thd1k|testmode|startup|overload|recovery")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vbat = float(os.environ["SIGNOFF_VBAT"])
     bench = argv[1]
@@ -342,6 +357,11 @@ def main(argv):
         report({"frequency_shift_pct": shift_percent(frequencies.values(), frequencies[3.6])})
     elif bench == "tone":
         report(tone_figures(load(folder / "tone.txt"), 10e3))
+    elif bench == "thd1k":
+        record = load(folder / "thd1k.txt")
+        # 4096 points a period, so the switching residue cannot alias into the audio band
+        report({"gain_db": tone_figures(record, 1e3)["gain_db"], "thd_pct": thdn_percent(record, 1e3, band=10e3),
+                "thdn_pct": thdn_percent(record, 1e3)})
     elif bench == "testmode":
         report(testmode_figures(load(folder / "testmode.txt"), vbat))
     elif bench == "startup":

@@ -128,6 +128,24 @@ def test_tone_gain_rejects_inverted_and_quadrature_output():
     assert shifted["gain_db"] < -40
 
 
+def test_thdn_counts_the_band_and_thd_only_harmonics():
+    time = np.linspace(0, 1.2e-3, 240001)
+    source = 0.632 * np.sin(2 * np.pi * 1e3 * time)
+    spur = 0.001 * 0.632 * np.sin(2 * np.pi * 15e3 * time)
+    harmonic = 0.002 * 0.632 * np.sin(2 * np.pi * 3e3 * time)
+    above = 0.05 * 0.632 * np.sin(2 * np.pi * 40e3 * time)
+    record = {"time": time, "v(in_filtered)": source, "v(out_filtered)": 2 * (source + spur + harmonic + above)}
+    assert measure.thdn_percent(record, 1e3) == pytest.approx(100 * math.hypot(0.001, 0.002), rel=0.02)
+    assert measure.tone_figures(record, 1e3)["thd_pct"] == pytest.approx(0.2, rel=0.02)
+
+
+def test_thdn_needs_a_whole_period():
+    time = np.linspace(0, 0.8e-3, 1001)
+    record = {"time": time, "v(in_filtered)": np.sin(2e3 * np.pi * time), "v(out_filtered)": np.sin(2e3 * np.pi * time)}
+    with pytest.raises(measure.BadRecord):
+        measure.thdn_percent(record, 1e3)
+
+
 def make_testmode_record(count=45, frequency=350e3, start=10e-6):
     time = np.arange(0, 180e-6, 2e-9)
     tck = square(time, 1e6, high=1.8)

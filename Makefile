@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_mode_cosim.so
 CORNER ?= tt
 
-.PHONY: all setup cosim tables idle test blocks crossover trade recovery crossings montecarlo idlenoise layout extract picture lint clean
+.PHONY: all setup cosim tables idle test blocks crossover trade recovery crossings montecarlo idlenoise thd1k layout extract picture plots lint clean
 
 all: cosim
 
@@ -59,6 +59,13 @@ extract: layout
 	signoff extract layout/extract.toml core window opamp
 	for cell in core window opamp; do $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/extracted/$${cell}_reduced.spice || exit 1; done
 
+# the datasheet's plots, from an idle and a tone run at tt and from the loop model
+PLOTS := build/records/plots
+plots: setup cosim extract
+	signoff sim signoff/samtern.toml idle --corner tt --at coupling=1 --samples 0 --out $(PLOTS)/idle
+	signoff sim signoff/samtern.toml tone --corner tt --out $(PLOTS)/tone
+	$(PYTHON) tools/plots.py --idle $(PLOTS)/idle/spec/idle/tt_coupling_1.0/idle.txt --tone $(PLOTS)/tone/spec/tone/tt/tone.txt
+
 # doc/core_layout.png is committed; this target remakes it from the drawn core
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=760 -rd height=1000
@@ -89,6 +96,9 @@ montecarlo: setup cosim extract
 idlenoise: setup cosim extract
 	signoff sim $(SWEEPS) idlenoise --corner tt -j $(JOBS) --out build/records/idlenoise
 
+thd1k: setup cosim extract
+	signoff sim $(SWEEPS) thd1k --corner tt --out build/records/thd1k
+
 trade: setup
 	$(PYTHON) model/behavioural.py trade
 
@@ -97,6 +107,26 @@ recovery: setup cosim extract
 
 lint:
 	verilator --lint-only -Wall -sv --top-module test_mode_cosim rtl/test_mode_cosim.sv rtl/test_mode.sv
+
+# the test-mode bench and reset test in Icarus; the RTL takes the benches' timescale
+.PHONY: logic
+logic:
+	rm -rf build/logic
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s test_mode_tb -o build/logic/test_mode_tb.vvp benches/logic/test_mode_tb.sv benches/logic/test_mode_model.sv rtl/test_mode.sv
+	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o build/logic/reset_tb.vvp benches/logic/reset_tb.sv rtl/test_mode.sv
+	for bench in test_mode_tb reset_tb; do \
+		vvp -N build/logic/$$bench.vvp > build/logic/$$bench.log; status=$$?; \
+		cat build/logic/$$bench.log; \
+		test $$status -eq 0 || { echo "$$bench exited with $$status" >&2; exit 1; }; \
+	done
+	grep -Eq '^failures = [0-9]+$$' build/logic/test_mode_tb.log || { echo "test_mode_tb printed no failures line" >&2; exit 1; }
+	grep -Eq '^unknown_outputs = [0-9]+$$' build/logic/reset_tb.log || { echo "reset_tb printed no unknown_outputs line" >&2; exit 1; }
+
+# the stock OpenROAD flow on the test-mode logic, in build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

@@ -939,3 +939,28 @@ accuracy.
 These cuts save about a sixth of CI's simulation, against the more than half that the 180
 CPU-minutes need on this machine, so CI time stays on the open list after three attempts
 (device bypass and the first shortened records, four runs at once, and these records).
+
+Test-mode logic
+---------------
+
+The first RTL decoded the window flag from the state register, so the flag that crosses into the
+SENSE domain came from combinational logic on several TCK flip-flops, which can glitch when more
+than one of them changes on the same edge. The window flag is now a flip-flop of its own, and on
+the first TCK edge after TEST rises only that flip-flop leaves its reset state, so a TEST rise
+within that edge's recovery time can open the window at worst one period late, as the start bit
+already allows. The count holds at 255 above 255 edges, which is full scale, and TEST low holds
+every flip-flop of both domains in reset with TDO low.
+
+The count enters the TCK domain without a synchroniser. It stops two SENSE edges after the window
+closes, 7.7 us at 260 kHz, and is loaded 16 TCK periods after the close, so it is stable at the
+load as long as SENSE runs above about 125 kHz.
+
+The self-checking bench (``make logic``, 49 cases) compares the decoded frame with a model that
+counts every SENSE edge inside the window and lets an edge within 1 ns of either end go either
+way. Slips tried on copies of the RTL were caught as follows (failed checks of the bench, then
+unknown outputs of the reset test): the window one TCK short 18 and 0, the frame sent LSB first
+42 and 0, the count not cleared by TEST low 98 and 80, TDO left out of reset 2 and 740, counting
+on SENSE falling edges 12 and 0. Passing the window flag through one SENSE flip-flop instead of
+two moves both ends of the count by the same edge and gave no failure, because RTL simulation has
+no metastability. The planted faults are the window one TCK long (long_window) and TDO left out
+of reset (tdo_no_reset).

@@ -9,68 +9,60 @@ module test_mode (
     localparam int SETTLE = 16;
     localparam int BITS = 8;
 
-    typedef enum logic [2:0] {IDLE, COUNT, SETTLING, SHIFT, DONE} state_t;
+    localparam logic [7:0] LAST_TICK = 8'(WINDOW - 1);
+    localparam logic [7:0] LOAD_TICK = 8'(WINDOW + SETTLE - 1);
+    localparam logic [7:0] SHIFT_TICK = 8'(WINDOW + SETTLE);
 
-    state_t state;
+    logic window, closed;
     logic [7:0] ticks;
     logic [BITS:0] frame;
-    logic [3:0] sent;
-    logic window;
 
     logic enable_meta, enable;
     logic [BITS-1:0] count;
 
+    // TEST low holds every flip-flop of both domains in reset, with TDO low.
+
     // tester clock domain
+    // Only the window flop leaves reset on the first TCK edge, so a TEST rise
+    // inside that edge's recovery time can at worst open the window one period late.
     always_ff @(posedge tck or negedge test) begin
         if (!test) begin
-            state <= IDLE;
+            window <= 1'b0;
+            closed <= 1'b0;
             ticks <= '0;
             frame <= '0;
-            sent <= '0;
             tdo <= 1'b0;
+        end else if (!window && !closed) begin
+            window <= 1'b1;
         end else begin
-            case (state)
-                IDLE: begin
-                    state <= COUNT;
-                    ticks <= 8'd1;
-                end
-                COUNT: begin
-                    if (ticks == 8'(WINDOW)) begin
-                        state <= SETTLING;
-                        ticks <= 8'd1;
-                    end else begin
-                        ticks <= ticks + 8'd1;
-                    end
-                end
-                SETTLING: begin
-                    if (ticks == 8'(SETTLE)) begin
-                        state <= SHIFT;
-                        frame <= {1'b1, count};
-                        sent <= '0;
-                    end else begin
-                        ticks <= ticks + 8'd1;
-                    end
-                end
-                SHIFT: begin
-                    tdo <= frame[BITS];
-                    frame <= {frame[BITS-1:0], 1'b0};
-                    if (sent == 4'(BITS)) begin
-                        state <= DONE;
-                    end
-                    sent <= sent + 4'd1;
-                end
-                default: begin
-                    tdo <= 1'b0;
-                end
-            endcase
+            if (ticks != SHIFT_TICK) begin
+                ticks <= ticks + 8'd1;
+            end
+
+            if (ticks == LAST_TICK) begin
+                window <= 1'b0;
+                closed <= 1'b1;
+            end
+
+            // count is taken across domains without a synchroniser. It stops two SENSE
+            // edges after the close (7.7 us at 260 kHz), well before this load 16 us after it.
+            if (ticks == LOAD_TICK) begin
+                frame <= {1'b1, count};
+            end
+
+            // start bit, then MSB first
+            // The zeros shifted in keep TDO low after the frame.
+            if (ticks == SHIFT_TICK) begin
+                tdo <= frame[BITS];
+                frame <= {frame[BITS-1:0], 1'b0};
+            end
         end
     end
 
-    assign window = (state == COUNT);
-
     // sensed output domain
     // The window flag reaches the counter through two SENSE flip-flops, so the
-    // count is exact to one edge at each end of the window.
+    // count is exact to one edge at each end of the window. Above 255 edges the
+    // count holds at 255 and reads as full scale.
     always_ff @(posedge sense or negedge test) begin
         if (!test) begin
             enable_meta <= 1'b0;
@@ -79,7 +71,7 @@ module test_mode (
         end else begin
             enable_meta <= window;
             enable <= enable_meta;
-            if (enable) begin
+            if (enable && count != '1) begin
                 count <= count + 1'b1;
             end
         end

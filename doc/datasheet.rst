@@ -1,0 +1,210 @@
+Samtern
+=======
+
+Filterless class-D speaker driver for SKY130
+--------------------------------------------
+
+Samtern drives an 8 ohm micro-speaker with 50 uH in series straight from a 2.7 to 4.8 V cell, with
+no output filter. Each half of the bridge has its own hysteresis self-oscillating loop, and the two
+loops are coupled with a factor K of 0.1, so that at idle both outputs switch together and the
+speaker sees a common-mode square wave with almost no differential ripple. With a signal the duty
+of each side moves in opposite directions, and the speaker voltage takes three levels (ternary
+modulation). The hysteresis window tracks the battery as VREF plus or minus 0.1 VBAT, with VREF at
+half of VDD18, and each integrator takes its output through a divider referred to a tracked
+battery midpoint, so the idle duty is 50 % and the idle frequency is set by the integrator's time
+constant, not by the battery. The audio gain is 6 dB.
+
+.. image:: idle_waveforms.png
+
+Idle at 3.6 V and the typical corner: both outputs switch together, and the speaker current
+carries only the short steps of the skew between them (``make plots``).
+
+Functions and modes
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered by
+     - Behaviour
+   * - Coupled (normal)
+     - SYNC_OFF low
+     - both loops locked in phase at idle, one loop delay apart; the speaker carries the audio
+       signal and almost no idle ripple
+   * - Coupling off
+     - SYNC_OFF high
+     - each mixer takes its own side's replica instead of the other's, the window is the same, and
+       each loop runs at its own frequency; the speaker then carries the ripple of two free loops
+   * - Supervisor's hold
+     - VDD18 below about 1.4 V, or no bias current
+     - HOLD, in the VBAT domain, turns both low-side switches on and both high-side switches off and
+       resets both latches to the same state, so the speaker sees no DC while a supply is missing,
+       and both sides leave the hold together and in phase
+   * - Test mode
+     - TEST high
+     - the logic counts rising edges of OUTP (sensed as SENSE) over exactly 128 TCK periods and,
+       16 periods later, sends the 8-bit count on TDO, MSB first, after a start bit of 1, one bit
+       per TCK rising edge
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Description
+   * - INP, INN
+     - analog in
+     - differential input, common mode VDD18/2, 40 k to each summing node
+   * - OUTP, OUTM
+     - power out
+     - bridge outputs to the speaker
+   * - VBAT, PGND
+     - supply
+     - battery and bridge ground
+   * - VDD18, VSS
+     - supply
+     - 1.8 V control rail and its ground
+   * - IBIAS
+     - analog in
+     - 10 uA reference current into the IP
+   * - SYNC_OFF
+     - static logic in
+     - high disables the coupling
+   * - TEST, TCK
+     - logic in
+     - test enable, 1 MHz tester clock
+   * - TDO
+     - logic out
+     - framed test-mode count
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VBAT
+     - 2.7 to 4.8 V
+   * - VDD18
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -20 to 85 C
+   * - IBIAS
+     - 10 uA
+   * - Load
+     - 8 ohm in series with 50 uH
+   * - TCK
+     - 1 MHz
+
+Electrical characteristics
+--------------------------
+
+At VBAT = 3.6 V, coupling on, unless noted. The corners are tt (27 C, 1.8 V), ss_cold (ss, -20 C,
+1.71 V, passives high) and ff_hot (ff, 85 C, 1.89 V, passives low). The source says where each
+figure comes from: the extracted core is the drawn modulator core, extracted and simulated with
+the schematics of the bias, supervisor, drivers, bridge and sense stage; the model is the
+behavioural model characterised from block runs at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Typical
+     - Over corners
+     - Source and run
+   * - Idle switching frequency
+     - coupling on and off
+     - 348.8 kHz
+     - 290.3 to 430.8 kHz
+     - extracted core, CI run of commit 79f3720
+   * - Idle frequency shift
+     - VBAT 2.7 to 4.8 V
+     - 0.69 %
+     - at most 1.00 %
+     - extracted core, CI run of commit 79f3720
+   * - Idle battery current
+     - VBAT pin and VDD18 rail
+     - 1.009 mA (0.365 and 0.644)
+     -
+     - extracted core, CI run of commit 79f3720
+   * - Idle ripple current, RMS
+     - six mismatch samples
+     - at most 0.84 mA
+     -
+     - extracted core, CI run of commit 79f3720
+   * - Idle edge skew
+     -
+     - 0.76 degrees
+     - at most 2.26 degrees
+     - extracted core, CI run of commit 79f3720
+   * - Output offset, untrimmed
+     - six mismatch samples
+     - -2.59 to 3.71 mV
+     -
+     - extracted core, CI run of commit 79f3720
+   * - Idle noise across the speaker
+     - 3 to 20 kHz
+     - 2.29 uV
+     - 0.34 to 8.54 uV over six mismatch samples
+     - extracted core, ``make idlenoise`` on commit 856649a
+   * - Gain
+     - 10 kHz, 0.1 W level
+     - 6.02 dB
+     - 6.01 to 6.03 dB
+     - extracted core, CI run of commit 79f3720
+   * - THD
+     - 10 kHz, 0.1 W, last period
+     - 0.25 %
+     - 0.17 to 0.36 %
+     - extracted core, CI run of commit 79f3720
+   * - Start-up time
+     - from the last supply or the bias, three sequences
+     -
+     - at most 0.51 us
+     - extracted core, CI run of commit 79f3720
+   * - Load current before switching
+     - three start-up sequences
+     -
+     - at most 0.39 mA
+     - extracted core, CI run of commit 79f3720
+   * - Recovery after clipping
+     - 200 us of an input beyond full scale
+     - 16.6 us
+     - 14.0 us at ss_cold
+     - extracted core, ``make recovery`` on commit ddb2f18
+   * - Test-mode count error
+     - against the frequency times 128 us, coupling on and off
+     -
+     - at most 0.39 counts
+     - extracted core with the logic, CI run of commit 79f3720
+   * - Area of the modulator core
+     -
+     - 0.569 mm²
+     -
+     - drawn core, signoff/core.toml
+
+.. image:: tone_spectrum.png
+
+Harmonics of the 10 kHz tone at the 0.1 W level, at tt on the extracted core (``make plots``).
+
+.. image:: thdn_level.png
+
+THD+N at 1 kHz over 20 Hz to 20 kHz against output power, from the loop model with the op-amp and
+loop delay of the transistors at tt, at 2.7, 3.6 and 4.8 V (``make plots``). The rise at low power
+is the coupling's crossover distortion, and at 2.7 V the output clips above 0.3 W.
+
+Limitations
+-----------
+
+With SYNC_OFF high the skew between the free loops drifts by up to 28.5 degrees over 60 us at
+ff_hot, beyond the 20 degrees that the project holds, and at five of seven crossings of the
+specification's ranges. At a modulation of 0.85 the integrator outputs reach the op-amps' rails
+at every corner, so the op-amps leave their linear range at the rated output. Both stand on the
+open list with their best figures.

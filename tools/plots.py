@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Datasheet plots from recorded runs: make plots writes doc/idle_waveforms.png, doc/tone_spectrum.png
+and doc/thdn_level.png."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+
+
+def figure(width=6.4, height=3.6):
+    fig, axes = plt.subplots(figsize=(width, height), dpi=100)
+    axes.grid(True, color="0.85")
+    return fig, axes
+
+
+def idle_waveforms(record, png, periods=3):
+    time = record["time"]
+    rises = measure.crossings(time, record["v(outp)"], 1.8, 0.72)
+    if len(rises) < periods + 1:
+        raise measure.BadRecord("too few periods for the idle plot")
+    start, stop = rises[-periods - 1], rises[-1]
+    inside = (time >= start) & (time <= stop)
+    shown = (time[inside] - start) * 1e6
+
+    fig, (outputs, current) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
+    outputs.plot(shown, record["v(outp)"][inside], label="OUTP")
+    outputs.plot(shown, record["v(outm)"][inside], "--", label="OUTM")
+    outputs.set_ylabel("V")
+    outputs.legend(loc="upper right")
+    current.plot(shown, record["i(lspeaker)"][inside] * 1e3, color="C2")
+    current.set_ylabel("speaker current, mA")
+    current.set_xlabel("us")
+    for axes in (outputs, current):
+        axes.grid(True, color="0.85")
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+def tone_spectrum(record, png, frequency=10e3, points=8192):
+    time = record["time"]
+    stop = time[-1]
+    start = stop - 1 / frequency
+    if start < time[0]:
+        raise measure.BadRecord("the tone record is shorter than one period")
+    grid = start + np.arange(points) * (stop - start) / points
+    bins = np.abs(np.fft.rfft(np.interp(grid, time, record["v(out_filtered)"])))
+    level = 20 * np.log10(np.maximum(bins / bins[1], 1e-9))
+    harmonics = np.arange(1, 11)
+
+    fig, axes = figure()
+    axes.bar(harmonics * frequency / 1e3, level[harmonics] + 120, bottom=-120, width=2.0)
+    axes.set_ylim(-100, 5)
+    axes.set_xlabel("kHz")
+    axes.set_ylabel("dB below the fundamental")
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+def thdn_level(png, batteries=(2.7, 3.6, 4.8), powers=np.geomspace(1e-3, 0.4, 10)):
+    import behavioural
+
+    fig, axes = figure()
+    for vbat in batteries:
+        loop = behavioural.circuit(vbat=vbat)
+        values = []
+        for power in powers:
+            # differential input peak for the output power at 6 dB of gain
+            amplitude = np.sqrt(2 * power * loop.r_load) / 2
+            values.append(behavioural.thd_plus_noise(loop, amplitude))
+        axes.loglog(powers, values, marker="o", label=f"{vbat} V")
+    axes.set_xlabel("output power, W")
+    axes.set_ylabel("THD+N, %")
+    axes.legend()
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--idle", required=True, help="idle.txt of an idle run")
+    parser.add_argument("--tone", required=True, help="tone.txt of a tone run")
+    parser.add_argument("--out", default="doc")
+    arguments = parser.parse_args()
+    out = Path(arguments.out)
+    idle_waveforms(measure.load(arguments.idle), out / "idle_waveforms.png")
+    tone_spectrum(measure.load(arguments.tone), out / "tone_spectrum.png")
+    thdn_level(out / "thdn_level.png")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.BadRecord as error:
+        raise SystemExit(f"plots.py: {error}")

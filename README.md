@@ -88,21 +88,25 @@ installed on the machine. Its last line is its verdict, and only `SIGNOFF PASS` 
 `SIGNOFF OPEN` means that every failure stands on the list of open items, signoff/pending, which
 CI prints. CI runs `bash .ci/run`, which installs what the tests use and calls `make test`.
 
-The machine provides ngspice 45 with its Verilator build script, Verilator, the sky130A kit
-under $PDK_ROOT and `signoff`. `make setup` installs the Python packages of requirements.txt
-(numpy, scipy, numba, matplotlib, pytest, gdstk), and `.ci/run` also installs make, g++ and
-rsync from Debian's packages.
+The machine provides ngspice 45 with its Verilator build script, Verilator, Icarus Verilog,
+OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT and
+`signoff`. `make setup` installs the Python packages of requirements.txt
+(numpy, scipy, numba, matplotlib, pytest, gdstk), and `.ci/run` also installs make, g++,
+rsync and patch from Debian's packages.
 
 Other targets: `make cosim` builds the test-mode logic for ngspice's d_cosim with Verilator,
 `make tables` writes the gm/ID and delay tables that the cells were sized from, `make crossover`
 runs the behavioural study of the coupled loops, `make trade` prints the loop model's figures for
 each candidate integrator network, `make recovery` runs the recovery from a clipping input at tt
-and ss_cold and prints the time to lock (`recovery_us`), and `make blocks` runs each block bench
-at the typical corner. Three more targets make the records of doc/records.rst, outside CI:
+and ss_cold and prints the time to lock (`recovery_us`), `make blocks` runs each block bench
+at the typical corner, `make logic` runs the test-mode logic's self-checking bench and reset test in
+Icarus, `make flow` runs the OpenROAD flow of the test-mode logic, and `make plots` remakes the
+datasheet's plots from an idle and a tone run at tt. Four more targets make the records of doc/records.rst, outside CI:
 `make crossings` runs the idle, battery, stability and block benches at seven crossings of the
 specification's ranges, `make montecarlo` runs 50 mismatch samples of the idle bench and of the
 comparator and op-amp offset benches at tt, and `make idlenoise` runs the 400 us idle record at tt,
-nominal and with six mismatch samples, and prints the speaker's noise over 3 to 20 kHz. `JOBS`
+nominal and with six mismatch samples, and prints the speaker's noise over 3 to 20 kHz, and
+`make thd1k` runs the 1 kHz tone at 0.1 W for 1.1 ms at tt and prints its THD and THD+N. `JOBS`
 sets how many simulations each runs at once (8 by default). A single bench at one corner runs with
 `signoff sim signoff/samtern.toml BENCH --corner tt`. `make layout` draws the modulator core and
 its blocks into build/gds/, and `make picture` remakes doc/core_layout.png from the drawn core.
@@ -119,10 +123,12 @@ side to THH, THL, VTM, VREF and NTM.
 | cells/ | one subcircuit a file: opamp, comparator_high, comparator_low, latch, window, driver, bridge, sense, bias, supervisor, and the parents core.spice and samtern.spice |
 | benches/ | the whole-circuit decks (idle, battery, tone, testmode, startup, stability, overload, recovery), their shared board and start files, and measure.py, which takes the figures from the waveforms |
 | benches/blocks/ | one bench a block, for its budget at one corner |
+| benches/logic/ | the test-mode logic's self-checking bench, its model and the reset test (Icarus) |
 | rtl/ | the test-mode logic and its d_cosim wrapper |
-| model/ | the behavioural model of the coupled loops |
-| tools/ | the gm/ID and delay table generator |
+| model/ | the behavioural model of the whole circuit and its characterisation bench |
+| flow/ | the OpenROAD flow script of the test-mode logic and its constraints |
+| tools/ | the gm/ID and delay table generator and the datasheet's plots |
 | layout/ | the gdstk script that draws the modulator core, the scripts of its picture, its reduction for simulation and its list of couplings between the sides |
 | signoff/ | the configurations, the locked limits and the open items, and records/sweeps.toml for the records made outside CI |
-| doc/ | design review, design notes, records, and the picture of the drawn core |
+| doc/ | datasheet, design review, design notes, records, the picture of the drawn core and the datasheet's plots |
 | tests/ | pytest tests, tests/faults/ the planted faults |

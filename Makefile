@@ -59,12 +59,14 @@ extract: layout
 	signoff extract layout/extract.toml core window opamp
 	for cell in core window opamp; do $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/extracted/$${cell}_reduced.spice || exit 1; done
 
-# the datasheet's plots, from an idle and a tone run at tt and from the loop model
+# the datasheet's plots, from an idle, a tone and a model run at tt
 PLOTS := build/records/plots
 plots: setup cosim extract
 	signoff sim signoff/samtern.toml idle --corner tt --at coupling=1 --samples 0 --out $(PLOTS)/idle
 	signoff sim signoff/samtern.toml tone --corner tt --out $(PLOTS)/tone
-	$(PYTHON) tools/plots.py --idle $(PLOTS)/idle/spec/idle/tt_coupling_1.0/idle.txt --tone $(PLOTS)/tone/spec/tone/tt/tone.txt
+	signoff sim signoff/samtern.toml model --corner tt --out $(PLOTS)/model
+	$(PYTHON) tools/plots.py --idle $(PLOTS)/idle/spec/idle/tt_coupling_1.0/idle.txt --tone $(PLOTS)/tone/spec/tone/tt/tone.txt \
+		--parameters $(PLOTS)/model/spec/model/tt/parameters.json
 
 # doc/core_layout.png is committed; this target remakes it from the drawn core
 picture: layout

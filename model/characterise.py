@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Characterises the model at the corner that signoff gives, compares it with one idle run, and prints its figures."""
 
+import dataclasses
+import json
 import math
 import os
 import re
@@ -403,6 +405,7 @@ def main():
           "nets, taken to ground.")
     parameters, block_figures = characterise(folder, header, netlist, vbat, vdd, temperature)
     report(block_figures)
+    (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1))
 
     transistors = transistor_idle(folder, header, netlist, vbat)
     nominal = samtern.build(parameters)

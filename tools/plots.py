@@ -3,6 +3,7 @@
 and doc/thdn_level.png."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -66,17 +67,21 @@ def tone_spectrum(record, png, frequency=10e3, points=8192):
     fig.savefig(png)
 
 
-def thdn_level(png, batteries=(2.7, 3.6, 4.8), powers=np.geomspace(1e-3, 0.4, 10)):
-    import behavioural
+def thdn_level(parameters, png, batteries=(2.7, 3.6, 4.8), powers=np.geomspace(1e-3, 0.4, 10), frequency=1e3):
+    import samtern
 
+    # window and mixer levels are shares of VBAT; the on-resistance keeps its 3.6 V value
+    figures = json.loads(Path(parameters).read_text())
     fig, axes = figure()
     for vbat in batteries:
-        loop = behavioural.circuit(vbat=vbat)
+        circuit = samtern.build(samtern.Parameters(**(figures | {"vbat": vbat})))
         values = []
         for power in powers:
-            # differential input peak for the output power at 6 dB of gain
-            amplitude = np.sqrt(2 * power * loop.r_load) / 2
-            values.append(behavioural.thd_plus_noise(loop, amplitude))
+            settle = 1 / frequency
+            record = samtern.simulate(circuit, settle + 2 / frequency, samtern.tone_amplitude(power), frequency,
+                                      noise_seed=1, measure_from=settle)
+            band, step = samtern.audio_band(record.speaker, record.step)
+            values.append(samtern.thdn_percent(band, step, frequency, 2))
         axes.loglog(powers, values, marker="o", label=f"{vbat} V")
     axes.set_xlabel("output power, W")
     axes.set_ylabel("THD+N, %")
@@ -89,12 +94,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--idle", required=True, help="idle.txt of an idle run")
     parser.add_argument("--tone", required=True, help="tone.txt of a tone run")
+    parser.add_argument("--parameters", required=True, help="parameters.json of a model run")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     out = Path(arguments.out)
     idle_waveforms(measure.load(arguments.idle), out / "idle_waveforms.png")
     tone_spectrum(measure.load(arguments.tone), out / "tone_spectrum.png")
-    thdn_level(out / "thdn_level.png")
+    thdn_level(arguments.parameters, out / "thdn_level.png")
 
 
 if __name__ == "__main__":

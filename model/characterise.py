@@ -156,21 +156,32 @@ def cell_nets(cell, source=None):
     return ports, inner
 
 
-def core_capacitance(text):
-    """Total capacitance of each net of the extracted core, by lower-case name; empty for a schematic core."""
+def core_lines(text):
+    """Lines of the core's subcircuit in a netlist."""
     body = re.search(r"^\.subckt\s+core\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if body is None:
         raise Failed("the netlist holds no core")
-    totals = {}
-    for line in body.group(0).splitlines():
+    return body.group(0).splitlines()
+
+
+def capacitors(lines):
+    """(net, net, farads) of each capacitor among lines, nets in lower case."""
+    for line in lines:
         words = line.split()
         if len(words) >= 4 and words[0][:1].lower() == "c":
             try:
                 value = float(words[3])
             except ValueError:
                 raise Failed(f"unreadable capacitor in the netlist: {line.strip()}") from None
-            for net in {words[1].lower(), words[2].lower()}:
-                totals[net] = totals.get(net, 0.0) + value
+            yield words[1].lower(), words[2].lower(), value
+
+
+def core_capacitance(text):
+    """Total capacitance of each net of the extracted core, by lower-case name; empty for a schematic core."""
+    totals = {}
+    for first, second, value in capacitors(core_lines(text)):
+        for net in {first, second}:
+            totals[net] = totals.get(net, 0.0) + value
     return totals
 
 
@@ -204,22 +215,13 @@ def extracted_capacitance(text):
 
     A schematic core instantiates its window and has none, which gives zeros.
     """
-    body = re.search(r"^\.subckt\s+core\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if body is None:
-        raise Failed("the netlist holds no core")
-    lines = body.group(0).splitlines()
+    lines = core_lines(text)
     if any(line.split()[-1:] == ["window"] for line in lines if line[:1].lower() == "x"):
         return {side: {} for side in NETS}
     pairs = {}
-    for line in lines:
-        words = line.split()
-        if len(words) >= 4 and words[0][:1].lower() == "c":
-            try:
-                value = float(words[3])
-            except ValueError:
-                raise Failed(f"unreadable capacitor in the netlist: {line.strip()}") from None
-            key = frozenset(word.lower() for word in words[1:3])
-            pairs[key] = pairs.get(key, 0.0) + value
+    for first, second, value in capacitors(lines):
+        key = frozenset((first, second))
+        pairs[key] = pairs.get(key, 0.0) + value
     result = {}
     for side, (summing, middle, output) in NETS.items():
         def between(a, b):

@@ -228,7 +228,7 @@ def recovery_figures(record, vbat, periods=3, limit_deg=10.0, tolerance=0.05, re
     return figures
 
 
-def tone_figures(record, frequency, periods=1, harmonics=10):
+def tone_figures(record, frequency, periods=2, harmonics=10):
     """Gain from the output's component in phase with the input over the last periods, and THD of the last one."""
     time = record["time"]
     stop = time[-1]
@@ -360,7 +360,7 @@ def main(argv):
     elif bench == "thd1k":
         record = load(folder / "thd1k.txt")
         # 4096 points a period, so the switching residue cannot alias into the audio band
-        report({"gain_db": tone_figures(record, 1e3)["gain_db"], "thd_pct": thdn_percent(record, 1e3, band=10e3),
+        report({"gain_db": tone_figures(record, 1e3, periods=1)["gain_db"], "thd_pct": thdn_percent(record, 1e3, band=10e3),
                 "thdn_pct": thdn_percent(record, 1e3)})
     elif bench == "testmode":
         report(testmode_figures(load(folder / "testmode.txt"), vbat))

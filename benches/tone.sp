@@ -27,12 +27,12 @@ lout_3 out_f2 out_filtered 2.941m
 cout_4 out_filtered 0 1.218n
 rout_load out_filtered 0 1k
 
-* the loops and the filters settle within 25 us, and gain and THD come from the last whole period
+* the tone is held for two periods after 20 us of settling; gain comes from both, THD from the last
 .control
 set wr_singlescale
 set wr_vecnames
 save v(in_filtered) v(out_filtered)
-tran 5n 125u 0 2n
+tran 5n 220u 0 2n
 wrdata tone.txt v(in_filtered) v(out_filtered)
 .endc
 .end

@@ -136,7 +136,7 @@ def test_thdn_counts_the_band_and_thd_only_harmonics():
     above = 0.05 * 0.632 * np.sin(2 * np.pi * 40e3 * time)
     record = {"time": time, "v(in_filtered)": source, "v(out_filtered)": 2 * (source + spur + harmonic + above)}
     assert measure.thdn_percent(record, 1e3) == pytest.approx(100 * math.hypot(0.001, 0.002), rel=0.02)
-    assert measure.tone_figures(record, 1e3)["thd_pct"] == pytest.approx(0.2, rel=0.02)
+    assert measure.tone_figures(record, 1e3, periods=1)["thd_pct"] == pytest.approx(0.2, rel=0.02)
 
 
 def test_thdn_needs_a_whole_period():

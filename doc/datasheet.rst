@@ -121,34 +121,34 @@ behavioural model characterised from block runs at the corner.
      - Source and run
    * - Idle switching frequency
      - coupling on and off
-     - 348.8 kHz
-     - 290.3 to 430.8 kHz
-     - extracted core, CI run of commit 79f3720
+     - 348.7 kHz
+     - 290.2 to 430.8 kHz
+     - extracted core, CI run of commit abd9efd
    * - Idle frequency shift
      - VBAT 2.7 to 4.8 V
-     - 0.69 %
-     - at most 1.00 %
-     - extracted core, CI run of commit 79f3720
+     - 0.70 %
+     - at most 0.83 %
+     - extracted core, CI run of commit abd9efd
    * - Idle battery current
      - VBAT pin and VDD18 rail
      - 1.009 mA (0.365 and 0.644)
      -
-     - extracted core, CI run of commit 79f3720
+     - extracted core, CI run of commit abd9efd
    * - Idle ripple current, RMS
      - six mismatch samples
-     - at most 0.84 mA
+     - at most 0.85 mA
      -
-     - extracted core, CI run of commit 79f3720
+     - extracted core, CI run of commit abd9efd
    * - Idle edge skew
      -
-     - 0.76 degrees
-     - at most 2.26 degrees
-     - extracted core, CI run of commit 79f3720
+     - 0.69 degrees
+     - at most 2.35 degrees
+     - extracted core, CI run of commit abd9efd
    * - Output offset, untrimmed
      - six mismatch samples
-     - -2.59 to 3.71 mV
+     - -2.71 to 3.72 mV
      -
-     - extracted core, CI run of commit 79f3720
+     - extracted core, CI run of commit abd9efd
    * - Idle noise across the speaker
      - 3 to 20 kHz
      - 2.29 uV
@@ -168,12 +168,12 @@ behavioural model characterised from block runs at the corner.
      - from the last supply or the bias, three sequences
      -
      - at most 0.51 us
-     - extracted core, CI run of commit 79f3720
+     - extracted core, CI run of commit abd9efd
    * - Load current before switching
      - three start-up sequences
      -
      - at most 0.39 mA
-     - extracted core, CI run of commit 79f3720
+     - extracted core, CI run of commit abd9efd
    * - Recovery after clipping
      - 200 us of an input beyond full scale
      - 16.6 us
@@ -183,12 +183,70 @@ behavioural model characterised from block runs at the corner.
      - against the frequency times 128 us, coupling on and off
      -
      - at most 0.39 counts
-     - extracted core with the logic, CI run of commit 79f3720
+     - extracted core with the logic, CI run of commit abd9efd
+   * - THD+N
+     - 1 kHz, 0.1 W, 20 Hz to 20 kHz
+     - 0.0071 %
+     - at most 0.0078 %
+     - model, CI run of commit abd9efd
+   * - THD+N
+     - 1 kHz, 0.1 W, 20 Hz to 20 kHz
+     - 0.0044 %
+     -
+     - extracted core, ``make thd1k`` on commit 187fe39
+   * - SNR, unweighted
+     - 20 Hz to 20 kHz, against 1 Vrms
+     - 90.6 dB
+     - at least 90.1 dB
+     - model, noise estimated from .noise, CI run of commit abd9efd
+   * - Efficiency
+     - 0.1 W, both supplies counted
+     - 92.4 %
+     - at least 91.7 %
+     - model, CI run of commit abd9efd
    * - Area of the modulator core
      -
      - 0.569 mm²
      -
      - drawn core, signoff/core.toml
+
+The noise of this clocked circuit is an estimate from .noise of each integrator with its network
+and op-amp, since ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Test-mode logic
+---------------
+
+The logic counts the rising edges of SENSE in a window of exactly 128 TCK periods that opens on the
+first TCK rising edge that samples TEST high. The counter is clocked by SENSE, and the window flag
+reaches it through two SENSE flip-flops, so the count is exact to one edge at each end. Sixteen
+periods after the window closes, the count is sent on TDO after a start bit of 1, MSB first, one
+bit per TCK rising edge, and TDO stays low before and after the frame. Above 255 edges the count
+holds at 255. TEST low holds every flip-flop in reset with TDO low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source and run
+   * - Self-checking bench, 49 cases from 200 kHz to 3 MHz of SENSE
+     - 0 failed checks
+     - Icarus, CI run of commit abd9efd
+   * - Unknown outputs on TDO after reset
+     - 0
+     - Icarus, CI run of commit abd9efd
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - 19.1 ns
+     - routed block, CI run of commit abd9efd
+   * - Worst hold slack, slow and fast corners, 5 % derate
+     - 0.157 ns
+     - routed block, CI run of commit abd9efd
+   * - Router DRC violations
+     - 0
+     - routed block, CI run of commit abd9efd
+   * - Die of the routed block, sky130hd
+     - 4,253 um²
+     - OpenROAD flow (``make flow``)
 
 .. image:: tone_spectrum.png
 
@@ -196,9 +254,10 @@ Harmonics of the 10 kHz tone at the 0.1 W level, at tt on the extracted core (``
 
 .. image:: thdn_level.png
 
-THD+N at 1 kHz over 20 Hz to 20 kHz against output power, from the loop model with the op-amp and
-loop delay of the transistors at tt, at 2.7, 3.6 and 4.8 V (``make plots``). The rise at low power
-is the coupling's crossover distortion, and at 2.7 V the output clips above 0.3 W.
+THD+N at 1 kHz over 20 Hz to 20 kHz against output power, from the model characterised at tt, at
+2.7, 3.6 and 4.8 V, with the on-resistance of 3.6 V at every battery voltage (``make plots``).
+Below 0.1 W the figure follows the noise floor of about 29 uV, and at 2.7 V the output clips at
+0.4 W.
 
 Limitations
 -----------

@@ -902,11 +902,12 @@ run gives, because a transient is causal.
        within 0.05 %, the skew within 0.15 degrees and the ripple within 0.04 mA of the 45 us
        figures, and ss_cold is the last to lock (9.3 degrees at 30 us, 1.60 at 35 us)
    * - tone
-     - 220 to 125 us
-     - gain and THD come from the last period instead of the last two. The period from 25 to
-       125 us gives THD within 0.02 % of the period from 120 to 220 us at every corner (0.257
-       against 0.250 % at tt, 0.351 against 0.357 % at ss_cold, 0.192 against 0.172 % at ff_hot)
-       and the same gain within 0.001 dB
+     - 220 us, kept
+     - the period from 25 to 125 us gives THD within 0.02 % of the period from 120 to 220 us at
+       every corner (0.257 against 0.250 % at tt, 0.351 against 0.357 % at ss_cold, 0.192 against
+       0.172 % at ff_hot) and the same gain within 0.001 dB. The record of 125 us was run in CI
+       once (commit abd9efd) and then put back to 220 us, because the specification holds the
+       tone for two periods after settling
    * - battery
      - 3 × 40 to 3 × 32 us
      - ss_cold settles last (298.2 kHz at 25 us, 291.7 at 30 us, 290.2 at 40 us); the shift
@@ -920,7 +921,7 @@ run gives, because a transient is causal.
        hold three periods in phase after the last supply at ss_cold
 
 The idle record with coupling off stays at 60 us, because its figure is the drift over the whole
-record. The tone bench run on its own at tt with the shorter record (``signoff sim
+record. The tone bench run on its own at tt with the record of 125 us (``signoff sim
 signoff/samtern.toml tone --corner tt``) gave a gain of 6.020 dB and a THD of 0.257 %, as the cut
 record said, in 7 minutes of simulation against 25 minutes among four runs in CI.
 
@@ -936,9 +937,12 @@ step control near each edge as careful as the 2 ns ceiling, so the testmode benc
 what an idle record of its length costs, and there is nothing to gain there without losing
 accuracy.
 
-These cuts save about a sixth of CI's simulation, against the more than half that the 180
-CPU-minutes need on this machine, so CI time stays on the open list after three attempts
-(device bypass and the first shortened records, four runs at once, and these records).
+The CI run of commit abd9efd, with these cuts and the tone's record of 125 us, and with the
+model, logic and flow benches and their faults added, passed on a clean clone of this machine in
+5,309 s and 338 CPU-minutes. Its tone runs took 2,570 s in all, against 4,186 s for the 220 us
+record in the CI run of commit 79f3720, so with the tone's record put back CI needs about 365
+CPU-minutes. That is twice the 180 CPU-minutes, so CI time stays on the open list after three
+attempts (device bypass and the first shortened records, four runs at once, and these records).
 
 Test-mode logic
 ---------------
@@ -964,3 +968,85 @@ on SENSE falling edges 12 and 0. Passing the window flag through one SENSE flip-
 two moves both ends of the count by the same edge and gave no failure, because RTL simulation has
 no metastability. The planted faults are the window one TCK long (long_window) and TDO left out
 of reset (tdo_no_reset).
+
+Behavioural model of the whole circuit
+--------------------------------------
+
+model/samtern.py extends the loop model with what the transistors add: the op-amp as one pole
+sized to the measured loop unity-gain frequency, with its output range, each comparator's delay,
+the window's and mixer's actual levels and K, the bridge's on-resistance and dead time, the gate
+charge and quiescent currents, and mismatch of the two sides' time constants, resistor ratios and
+comparator offsets. model/characterise.py, the command of the model bench, runs at each corner the
+block decks in model/ on the schematic op-amp, comparators, latch and mixer (the core is extracted,
+so these blocks are not cells of their own in the sign-off netlist), one 32 us idle run of the
+whole circuit with the extracted core, and then the model.
+
+The first characterisation put the model's idle frequency 5.7 % above the transistors' at tt. In
+the transistor idle run, the time from U crossing a threshold to the latch output was 26.3 ns for
+comparator_high and 17.9 ns for comparator_low, against 4.3 and 4.6 ns in the schematic block
+deck. The difference is the wiring of the drawn core, 25 to 50 fF on comparator nodes that carry
+only 2 to 8 uA. The characterisation now reads those capacitances from the extracted netlist and
+puts them to ground on the schematic blocks, which gives 22.4 and 15.2 ns and a frequency error of
+2.1 %. Both delays are well beyond the 10 ns that the plan budgets for a comparator (Budgets).
+Every row that the loop delay sets (frequency, skew, ripple, test count) is still met, so the
+comparator delay stands on the open list as a budget missed, not as a failed row.
+
+The noise of this clocked circuit is an estimate from .noise, since ngspice has no periodic noise
+analysis and its devices are silent in transient. At tt, .noise of the integrator with its
+network and op-amp gives 20.8 uV a side over 20 Hz to 20 kHz at the output, of which the
+resistors alone would give 13.6 uV, so both sides give 29.4 uV and an SNR of 90.6 dB against
+1 Vrms. The model injects that noise in time from a seeded source, and a test checks that it
+reaches the speaker at the estimate within 15 %.
+
+The model's figures were set beside the transistors' as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Transistor run
+   * - THD at 10 kHz, 0.1 W, tt
+     - 0.264 %
+     - 0.250 %
+     - tone bench, CI run of commit 79f3720
+   * - THD at 10 kHz, 0.1 W, ss_cold
+     - 0.366 %
+     - 0.357 %
+     - tone bench, CI run of commit 79f3720
+   * - THD at 10 kHz, 0.1 W, ff_hot
+     - 0.184 %
+     - 0.172 %
+     - tone bench, CI run of commit 79f3720
+   * - THD+N at 1 kHz, 0.1 W, tt, 20 Hz to 20 kHz
+     - 0.0071 %
+     - 0.0044 % (THD 0.0042 %)
+     - ``make thd1k`` on commit 187fe39, 1.1 ms
+   * - Idle noise over 3 to 20 kHz, tt, no mismatch
+     - below 0.001 uV
+     - 2.29 uV
+     - ``make idlenoise`` on commit 856649a
+   * - Idle noise over 3 to 20 kHz, six mismatch samples
+     - below 0.001 uV
+     - 0.34 to 8.54 uV
+     - ``make idlenoise`` on commit 856649a
+
+The model's figures are from its bench at each corner in the CI run of commit abd9efd. The THD figures agree within a factor of two, the model reading
+higher. The idle noise does not: in the model the coupled pattern is exactly periodic once the
+mixer's lowpass is in place, and with that lowpass removed it gives 10 to 31 uV in four of the six
+samples, so it reproduces the mechanism of the leader changing from edge to edge but not the
+residual irregularity of the transistors. Added in power to the .noise estimate, even the worst
+transistor sample (8.54 uV) lowers the SNR at tt by only 0.35 dB, to 90.3 dB, so the snr row does
+not depend on that gap.
+
+The model leaves out the dependence of a comparator's delay on its overdrive, puts the extracted
+coupling capacitances to ground, treats VTM and the references as ideal in time, and takes the
+idle noise below 100 Hz at the density of 100 to 200 Hz. The comparator and op-amp offset sigmas
+come from the 50-sample run (*Records*, Mismatch).
+
+The planted fault of the model draws each leg of the integrators' own references from the 100 k
+unit instead of the 20 k unit, in the schematic and the drawn core, so that each reference has a
+50 k source. The noise gain of 7 carries it to the output, and the model bench at tt gives
+86.6 dB against the 88 dB row. The op-amp's input pair at a tenth of its area, tried first, gave
+89.1 dB and would not have been caught.

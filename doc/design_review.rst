@@ -24,16 +24,16 @@ case stands on the pending list (signoff/pending) under that part.
      - The supervisor releases both sides together from one state. The idle, battery, tone and
        testmode benches start both latches low with the integrators about 135 degrees apart,
        never as a mirror image, and take figures over the last ten periods.
-     - in_phase at every corner and idle_ripple under mismatch (idle bench). The model test of a
-       mirror start at 180 degrees waits for the model (pending).
+     - in_phase at every corner and idle_ripple under mismatch (idle bench), and the loop model's
+       tests that a mirror start stays in anti-phase and a 135 degree start locks.
    * - 2
      - SYNC_OFF high at ff_hot, 3.6 V, with the mixer fed from VREF: window plus or minus 0.10
        VBAT, 484 kHz.
      - serious
      - SYNC_OFF feeds each mixer from its own side's replica, which keeps the window at plus or
        minus 0.11 VBAT in both modes. tau is set to 3.05 us (80 k and 38 pF).
-     - idle_frequency with coupling 0 and 1 at every corner (idle bench). The crossings run is
-       part of the corner work and is pending.
+     - idle_frequency with coupling 0 and 1 at every corner (idle bench), and the idle bench at
+       seven crossings (*Records*, Crossings).
    * - 3
      - VBAT up first, or the bias absent: latches and level shifters keep opposite power-up
        states and 0.41 to 0.55 A flows through the speaker.
@@ -48,21 +48,20 @@ case stands on the pending list (signoff/pending) under that part.
      - serious
      - A start bit of 1 precedes the count, MSB first, and the bench decodes from it.
      - test_count with coupling 0 and 1, TEST rising together with a TCK edge (testmode bench).
-       The logic bench cases 1 ns before, at and after the edge wait for the logic bench
-       (pending).
+       logic_bench, with TEST 1 ns before, at and 1 ns after a TCK edge (``make logic``).
    * - 5
      - Bridge at the first guess of 6 mm and 2 mm: about 0.9 ohm a switch and 78 % efficiency.
      - serious
      - About 14 mm PMOS and 4.6 mm NMOS at L 0.5 um, sized from the kit's models.
-     - bridge block bench at tt, ss_cold and ff_hot (design notes). The efficiency row waits for
-       the model (pending).
+     - bridge block bench at tt, ss_cold and ff_hot (design notes). efficiency (model), 92.4 % at tt
+       and 91.7 % at ff_hot in the CI run of commit abd9efd.
    * - 6
      - Op-amp at 10 nV/rtHz, 20 MHz, 60 degrees and 150 uA cannot all hold.
      - serious
      - GBW 8 to 10 MHz, PMOS input pair of at least 3,000 um2 a device, long NMOS folding sinks,
        at most 150 uA.
-     - opamp_noise block bench at tt and ff_hot (design notes), stability at every corner. The
-       snr row waits for the model (pending).
+     - opamp_noise block bench at tt and ff_hot (design notes), stability at every corner. snr (model),
+       90.6 dB at tt and 90.1 dB at ff_hot in the CI run of commit abd9efd.
    * - 7
      - A DC input with OUTP's resistor on INP inverts the pair, and a magnitude-only gain passes
        it.
@@ -81,7 +80,7 @@ case stands on the pending list (signoff/pending) under that part.
      - 95 dB stretch at ff_hot needs both a quieter op-amp and a smaller R_F.
      - minor
      - None in this cut. The route is an op-amp of at most 5 nV/rtHz with R_F of at most 50 k.
-     - snr_stretch, printed by the model (pending).
+     - snr_stretch, printed by the model and missed at every corner (91.0 dB at best, ss_cold).
    * - S1
      - Coupling makes crossover distortion. At 3.6 V, 1 kHz and 0.1 W the locked edges hold the
        output near zero until VC_P - VC_M has moved by 0.04 VBAT at each zero crossing, which
@@ -90,7 +89,8 @@ case stands on the pending list (signoff/pending) under that part.
      - Not built yet. The model must show 1 kHz THD+N with coupling and delay before the
        integrator order is fixed, and a second-order integrator (C_I split in two with a
        resistor from the junction to VREF) is the fix to try if it holds.
-     - thdn (model, pending).
+     - thdn (model): 0.0071 % at tt and 0.0078 % at ss_cold in the CI run of commit
+       abd9efd, with the second-order integrator.
    * - S2
      - The test-mode reference taken from SENSE cannot see a SENSE that doubles or drops edges.
      - serious
@@ -166,7 +166,7 @@ of its own.
      - Each 10 k reference adds about 90 nV/rtHz a side at the output, and the SNR estimate falls to
        90.2 dB at ff_hot, so the 95 dB stretch row cannot be reached with it.
      - minor
-     - Open with snr_stretch, which waits for the model (pending).
+     - Open with snr_stretch, which the model misses at every corner (90.1 dB at ff_hot).
    * - R2
      - Mismatch of the two-unit dividers gives about 12 mV sigma between the sides' references.
      - serious

@@ -2,9 +2,10 @@ Records
 =======
 
 These runs are made outside CI, once the circuit is settled. The crossings, mismatch and recovery
-runs were made on commit ddb2f18 and the idle noise record on commit 856649a. The crossings,
-mismatch and idle noise runs use the configuration signoff/records/sweeps.toml, which adds the
-crossing corners and the statistics to signoff/samtern.toml. Every whole-circuit run simulates the
+runs were made on commit ddb2f18, the idle noise record on commit 856649a and the 1 kHz tone on
+commit 187fe39. The crossings, mismatch, idle noise and 1 kHz runs use the configuration
+signoff/records/sweeps.toml, which adds the crossing corners and the statistics to
+signoff/samtern.toml. Every whole-circuit run simulates the
 extraction of the drawn core, reduced by ``make extract``, with the schematics of the bias,
 supervisor, drivers, bridge and sense stage. The runs use the solver settings of CI.
 
@@ -294,3 +295,26 @@ budgets of *Samtern architecture* (Budgets) would give; ngspice's transient has 
 so these figures are the edges' part alone. ``signoff sim`` labels the rows "measured on the
 schematic", because the bias, supervisor, drivers, bridge and sense stage have no layout; the core
 in every run is its reduced extraction.
+
+The 1 kHz tone
+--------------
+
+``make thd1k`` runs the tone bench's circuit and filters with a 1 kHz tone at the 0.1 W level for
+1.1 ms at tt, and takes the figures from the last whole period. It was run on commit 187fe39 and
+took 89 minutes, with other runs at once. THD+N counts every bin from the second harmonic to
+20 kHz, and THD the harmonics up to the tenth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - gain_db
+     - 5.998
+   * - thd_pct
+     - 0.0042
+   * - thdn_pct, 20 Hz to 20 kHz
+     - 0.0044
+
+The model gives 0.0071 % THD+N at the same conditions (design notes, Behavioural model of the
+whole circuit).

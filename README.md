@@ -34,41 +34,59 @@ cells have no layout. The figures of that circuit at seven crossings of the spec
 ranges, under 50 mismatch samples, after clipping and over a 400 us idle record are in
 doc/records.rst, each with the command and commit that made it.
 
-### Extracted core, CI run of commit 79f3720
+### Extracted core, CI run of commit abd9efd
 
-Figures from the CI run of commit 79f3720 (`bash .ci/run` on a clean clone, on this machine's 8
+Figures from the CI run of commit abd9efd (`bash .ci/run` on a clean clone, on this machine's 8
 cores), at tt, ss_cold (ss, -20 C, 1.71 V, passives high) and ff_hot (ff, 85 C, 1.89 V, passives
-low), at 3.6 V unless the row sweeps the battery. The idle ripple under mismatch comes from the
-core's configuration, signoff/core.toml, which ended SIGNOFF PASS.
+low), at 3.6 V unless the row sweeps the battery. The idle ripple under mismatch comes from both
+configurations, and signoff/core.toml ended SIGNOFF PASS. Transistor figures are from the
+extracted core; the model's are from the behavioural model characterised at each corner in the
+same run. The tone rows come from the CI run of commit 79f3720, because the run of abd9efd held
+the tone for one period after settling, and the bench was then put back to the two periods that
+the specification asks for; the tone bench of the current tree is that of 79f3720.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Idle switching frequency, coupling on and off | 260 to 480 kHz | 290.3 kHz (range 290.3 to 430.8) | ss_cold, coupling on | met |
-| Idle frequency shift, 2.7 to 4.8 V | at most 10 % | 1.00 % | ff_hot | met |
-| Idle load ripple, RMS, 6 mismatch samples | at most 5 mA | 0.84 mA | tt, sample 1 | met |
+| Idle switching frequency, coupling on and off | 260 to 480 kHz | 290.2 kHz (range 290.2 to 430.8) | ss_cold, coupling on | met |
+| Idle frequency shift, 2.7 to 4.8 V | at most 10 % | 0.83 % | ff_hot | met |
+| Idle load ripple, RMS, 6 mismatch samples | at most 5 mA | 0.85 mA | tt, sample 1 | met |
 | Idle battery current, VBAT pin and VDD18 rail | at most 2 mA | 1.009 mA (0.365 and 0.644) | tt | met |
 | Test-mode count error, coupling on and off | at most 2 counts | 0.39 | ss_cold, coupling on | met |
-| Gain at 10 kHz, 0.1 W level, in-phase component | 5.5 to 6.5 dB | 6.01 to 6.03 dB | ff_hot, ss_cold | met |
-| Idle edge skew, coupling on | at most 10 degrees | 2.26 degrees | ff_hot | met |
-| THD of the 10 kHz tone, last period | at most 1 % at tt | 0.25 % (0.36 at ss_cold, 0.17 at ff_hot) | tt | met |
+| THD+N at 1 kHz, 0.1 W (model) | at most 0.1 % | 0.0078 % | ss_cold | met |
+| SNR, 20 Hz to 20 kHz, against 1 Vrms (model, noise estimated from .noise) | at least 88 dB | 90.06 dB | ff_hot | met |
+| SNR stretch (model) | at least 95 dB | 90.06 dB (91.03 at best) | ff_hot | missed, stretch |
+| Efficiency at 0.1 W (model) | at least 80 %, stretch | 91.69 % | ff_hot | met |
+| Model idle frequency against the transistors | at most 8 % | 2.80 % | ss_cold | met |
+| Gain at 10 kHz, 0.1 W level, in-phase component (CI run of commit 79f3720) | 5.5 to 6.5 dB | 6.01 to 6.03 dB | ff_hot, ss_cold | met |
+| Idle edge skew, coupling on | at most 10 degrees | 2.35 degrees | ff_hot | met |
+| THD of the 10 kHz tone, last period (CI run of commit 79f3720) | at most 1 % at tt | 0.25 % (0.36 at ss_cold, 0.17 at ff_hot) | tt | met |
 | Phase margin of every op-amp loop | at least 45 degrees | 48.95 degrees (least of 48.95 to 65.95) | ff_hot, integrator loop | met |
 | Start-up time, three sequences | at most 50 us | 0.51 us | ss_cold, bias late | met |
 | Load current before switching, three sequences | at most 10 mA | 0.39 mA | ss_cold, supplies together | met |
-| Output offset, untrimmed, 6 samples | reported | -2.59 to 3.71 mV | tt | measured |
-| Project's own: idle frequency and gain at tt | 260 to 480 kHz, 5.5 to 6.5 dB | 348.8 kHz, 6.02 dB | tt | met |
+| Test-mode logic bench, 49 cases | no failed check | 0 | Icarus | met |
+| Unknown outputs after reset | none | 0 | Icarus | met |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 19.12 ns | slow | met |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.157 ns | fast | met |
+| Router DRC violations of the routed logic | none | 0 | | met |
+| Output offset, untrimmed, 6 samples | reported | -2.71 to 3.72 mV | tt | measured |
+| Project's own: idle frequency and gain at tt | 260 to 480 kHz, 5.5 to 6.5 dB | 348.7 kHz, 6.02 dB | tt | met |
 | Project's own: coupling factor of each mixer | 0.095 to 0.105 | 0.1000 to 0.1020 | ss_cold, ff_hot | met |
 | Project's own: skew drift with coupling off | at most 20 degrees | 28.5 degrees (19.2 at tt, 16.0 at ss_cold) | ff_hot | missed, on the open list |
 | Project's own: op-amp margin at m = 0.85 | at least 0 mV | -249.7 mV (-249.4 at tt, -248.2 at ff_hot) | ss_cold | missed, on the open list |
-| THD+N at 1 kHz, SNR, model agreement (model) | | | | open: the model is not built |
-| Test-mode logic bench, reset test, flow slack and violations | | | | open: not built |
+
+All five planted faults were caught in that run: the crossed mixer inputs of the drawn core by LVS
+(signoff/core.toml), the mixer fed from its own replica by the coupling factor, the integrators'
+references drawn from the wrong resistor unit by the model's SNR, and in the logic the window one
+TCK period long by the logic bench and TDO left out of reset by the reset test.
 
 That CI run passed on a clean clone: core SIGNOFF PASS, and samtern SIGNOFF OPEN with every
-failure on the open list. It took 5,449 s of wall time for the test command and 385 CPU-minutes
-(the `times` that .ci/run prints), against the aim of 30 minutes and 180 CPU-minutes, which is not
-met on this machine and stands on the open list (ci_time). The longest runs were the testmode runs
-(1,035 to 1,432 s each) and the tone runs (1,230 to 1,520 s), four at a time. The CI run of commit
-c46b58d, with eight runs at once, took 4,499 s and 498 CPU-minutes and failed, as five runs passed
-signoff's 30 minutes a run (design notes, Simulation time of CI).
+failure on the open list. It took 5,309 s of wall time for the test command and 338 CPU-minutes
+(the `times` that .ci/run prints), with the tone record of 125 us. The tone runs took 2,570 s of
+that, against 4,186 s for the 220 us record in the CI run of commit 79f3720, so CI with the
+current benches needs about 365 CPU-minutes. The aim of 30 minutes and 180 CPU-minutes is not met
+on this machine and stands on the open list (ci_time, design notes, Simulation time of CI). In
+that run the model bench took 231 to 274 s a corner, one run each among four at once, the flow
+bench 124 s on two threads and the logic bench under a second.
 
 ## Set-up and use
 

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_mode_cosim.so
 CORNER ?= tt
 
-.PHONY: all setup cosim tables idle test blocks crossover trade recovery crossings montecarlo idlenoise thd1k layout extract picture plots lint clean
+.PHONY: all setup cosim tables idle test blocks crossover trade recovery crossings montecarlo idlenoise thd1k layout extract picture plots lint logic flow clean
 
 all: cosim
 
@@ -111,7 +111,6 @@ lint:
 	verilator --lint-only -Wall -sv --top-module test_mode_cosim rtl/test_mode_cosim.sv rtl/test_mode.sv
 
 # the test-mode bench and reset test in Icarus; the RTL takes the benches' timescale
-.PHONY: logic
 logic:
 	rm -rf build/logic
 	mkdir -p build/logic
@@ -126,7 +125,6 @@ logic:
 	grep -Eq '^unknown_outputs = [0-9]+$$' build/logic/reset_tb.log || { echo "reset_tb printed no unknown_outputs line" >&2; exit 1; }
 
 # the stock OpenROAD flow on the test-mode logic, in build/flow
-.PHONY: flow
 flow:
 	bash flow/run.sh
 

@@ -250,15 +250,20 @@ def tone_figures(record, frequency, periods=2, harmonics=10):
     return {"gain_db": 20 * math.log10(max(in_phase, 1e-5)), "thd_pct": 100 * distortion}
 
 
-def thdn_percent(record, frequency, band=20e3, points=4096):
-    """THD+N of the last period: every bin from the second harmonic up to the band, against the fundamental."""
+def last_period_bins(record, frequency, points=4096):
+    """Spectrum of the filtered output over the last whole period, bin k at k times the tone."""
     time = record["time"]
     stop = time[-1]
     start = stop - 1 / frequency
     if start < time[0]:
         raise BadRecord("the record is shorter than one period of the tone")
     grid = start + np.arange(points) * (stop - start) / points
-    bins = np.fft.rfft(np.interp(grid, time, record["v(out_filtered)"]))
+    return np.fft.rfft(np.interp(grid, time, record["v(out_filtered)"]))
+
+
+def thdn_percent(record, frequency, band=20e3, points=4096):
+    """THD+N of the last period: every bin from the second harmonic up to the band, against the fundamental."""
+    bins = last_period_bins(record, frequency, points)
     if abs(bins[1]) == 0:
         raise BadRecord("the output has no component at the tone")
     last = int(band / frequency)

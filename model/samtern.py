@@ -481,10 +481,10 @@ def worst(figures, key):
     return max(figures, key=lambda entry: entry[key])
 
 
-def tone_run(circuit, frequency=1e3, settle_periods=1, periods=2, noise_seed=1):
-    """THD+N, output power and efficiency at the 0.1 W level, with the noise estimate injected."""
+def tone_run(circuit, frequency=1e3, settle_periods=1, periods=2, noise_seed=1, power=POWER):
+    """THD+N, output power and efficiency at a tone level (0.1 W by default), with the noise estimate injected."""
     settle = settle_periods / frequency
-    record = simulate(circuit, settle + periods / frequency, tone_amplitude(), frequency, noise_seed=noise_seed,
+    record = simulate(circuit, settle + periods / frequency, tone_amplitude(power), frequency, noise_seed=noise_seed,
                       measure_from=settle)
     values, step = audio_band(record.speaker, record.step)
     output_power = record.energy[1] / record.measured

@@ -48,13 +48,7 @@ def idle_waveforms(record, png, periods=3):
 
 
 def tone_spectrum(record, png, frequency=10e3, points=8192):
-    time = record["time"]
-    stop = time[-1]
-    start = stop - 1 / frequency
-    if start < time[0]:
-        raise measure.BadRecord("the tone record is shorter than one period")
-    grid = start + np.arange(points) * (stop - start) / points
-    bins = np.abs(np.fft.rfft(np.interp(grid, time, record["v(out_filtered)"])))
+    bins = np.abs(measure.last_period_bins(record, frequency, points))
     level = 20 * np.log10(np.maximum(bins / bins[1], 1e-9))
     harmonics = np.arange(1, 11)
 
@@ -75,13 +69,7 @@ def thdn_level(parameters, png, batteries=(2.7, 3.6, 4.8), powers=np.geomspace(1
     fig, axes = figure()
     for vbat in batteries:
         circuit = samtern.build(samtern.Parameters(**(figures | {"vbat": vbat})))
-        values = []
-        for power in powers:
-            settle = 1 / frequency
-            record = samtern.simulate(circuit, settle + 2 / frequency, samtern.tone_amplitude(power), frequency,
-                                      noise_seed=1, measure_from=settle)
-            band, step = samtern.audio_band(record.speaker, record.step)
-            values.append(samtern.thdn_percent(band, step, frequency, 2))
+        values = [samtern.tone_run(circuit, frequency, power=power)["thdn_pct"] for power in powers]
         axes.loglog(powers, values, marker="o", label=f"{vbat} V")
     axes.set_xlabel("output power, W")
     axes.set_ylabel("THD+N, %")

@@ -3,7 +3,7 @@
 
 Run as a bench's post script: python3 benches/measure.py BENCH, in the project's root, with
 SIGNOFF_DIR naming the run folder. Each figure is printed as 'name = number'. A missing,
-empty or garbled waveform file raises an error and a non-zero exit.
+empty or garbled waveform file, or a figure that is not finite, raises an error and a non-zero exit.
 """
 
 import math
@@ -14,14 +14,20 @@ from pathlib import Path
 import numpy as np
 
 WINDOW_TICKS = 128
-IDLE_FIGURES = ("frequency_khz", "skew_deg", "skew_drift_deg", "battery_ma", "vbat_pin_ma", "vdd18_ma", "ripple_ma",
-                "offset_mv")
 TICK = 1e-6
 HEADROOM = 0.25
 
 
 class BadRecord(Exception):
     pass
+
+
+def finite(figures):
+    """The figures, once every one of them is a finite number."""
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise BadRecord(f"{', '.join(bad)} not finite")
+    return figures
 
 
 def load(path):
@@ -80,23 +86,35 @@ def ac_rms(time, value, start, stop):
 def last_periods(edges, count):
     """(start, stop) spanning the last count whole periods."""
     if len(edges) < count + 1:
-        raise BadRecord(f"only {len(edges)} edges, fewer than the {count + 1} needed")
+        raise BadRecord(f"the output rises only {len(edges)} times, fewer than the {count + 1} needed")
     return edges[-count - 1], edges[-1]
 
 
-def skew_degrees(edges, others, start, stop):
-    """Largest distance from each edge in [start, stop) to the nearest other edge, in degrees of the local period."""
-    chosen = edges[(edges >= start) & (edges < stop)]
-    if len(chosen) < 2:
-        raise BadRecord("too few edges to compare")
-    if len(others) == 0:
-        return math.inf
-    period = (chosen[-1] - chosen[0]) / (len(chosen) - 1)
+def output_edges(time, value, vbat):
+    """(rising, falling) edge times of a bridge output."""
+    hysteresis = 0.2 * vbat
+    return (crossings(time, value, vbat / 2, hysteresis),
+            crossings(time, value, vbat / 2, hysteresis, rising=False))
+
+
+def skew_degrees(outp, outm, start, stop):
+    """Largest distance between paired OUTP and OUTM edges of one kind, in degrees of the local period.
+
+    outp and outm are (rising, falling) edge times. OUTP's edges of each kind in [start, stop) are paired in
+    order with OUTM's edges of that kind within half a period of them. When the counts differ, the pair is not
+    locked and the figure is 180 degrees.
+    """
     worst = 0.0
-    for edge in chosen:
-        nearest = others[np.argmin(np.abs(others - edge))]
-        worst = max(worst, abs(nearest - edge))
-    return 360.0 * worst / period
+    for edges, others in zip(outp, outm):
+        chosen = edges[(edges >= start) & (edges < stop)]
+        if len(chosen) < 2:
+            raise BadRecord("too few edges to compare")
+        period = (chosen[-1] - chosen[0]) / (len(chosen) - 1)
+        nearby = others[(others >= chosen[0] - period / 2) & (others < chosen[-1] + period / 2)]
+        if len(nearby) != len(chosen):
+            return 180.0
+        worst = max(worst, 360.0 * float(np.max(np.abs(nearby - chosen))) / period)
+    return min(worst, 180.0)
 
 
 def skew_drift_degrees(edges, others):
@@ -110,7 +128,7 @@ def skew_drift_degrees(edges, others):
         raise BadRecord(f"only {len(edges)} edges after the start-up, too few for a skew drift")
     others = others[(others >= edges[0]) & (others < edges[-1])]
     if len(others) < 2:
-        return math.inf
+        raise BadRecord(f"the other output rises {len(others)} times after the start-up, too few for a skew drift")
     index = np.searchsorted(edges, others, side="right") - 1
     turns = index + (others - edges[index]) / (edges[index + 1] - edges[index]) - np.arange(len(others))
     return 360.0 * abs(turns[-1] - turns[0])
@@ -119,26 +137,23 @@ def skew_drift_degrees(edges, others):
 def idle_figures(record, vbat, periods=6):
     outp, outm = record["v(outp)"], record["v(outm)"]
     time = record["time"]
-    hysteresis = 0.2 * vbat
-    rises_p = crossings(time, outp, vbat / 2, hysteresis)
-    rises_m = crossings(time, outm, vbat / 2, hysteresis)
-    if len(rises_p) < periods + 1:
-        return dict.fromkeys(IDLE_FIGURES, math.nan)
-    start, stop = last_periods(rises_p, periods)
+    edges_p = output_edges(time, outp, vbat)
+    edges_m = output_edges(time, outm, vbat)
+    start, stop = last_periods(edges_p[0], periods)
 
     # the control rail is made from the cell, so its current counts against the battery too
     vbat_pin = -average(time, record["i(vbat_src)"], start, stop) * 1e3
     vdd18 = -average(time, record["i(vdd_src)"], start, stop) * 1e3
-    return {
+    return finite({
         "frequency_khz": periods / (stop - start) / 1e3,
-        "skew_deg": skew_degrees(rises_p, rises_m, start, stop),
-        "skew_drift_deg": skew_drift_degrees(rises_p, rises_m),
+        "skew_deg": skew_degrees(edges_p, edges_m, start, stop),
+        "skew_drift_deg": skew_drift_degrees(edges_p[0], edges_m[0]),
         "battery_ma": vbat_pin + vdd18,
         "vbat_pin_ma": vbat_pin,
         "vdd18_ma": vdd18,
         "ripple_ma": ac_rms(time, record["i(lspeaker)"], start, stop) * 1e3,
         "offset_mv": average(time, outp - outm, start, stop) * 1e3,
-    }
+    })
 
 
 NOISE_BANDS = ((3e3, 6e3), (6e3, 10e3), (10e3, 15e3), (15e3, 20e3))
@@ -162,7 +177,7 @@ def idlenoise_figures(record, settle=60e-6, load=8.0):
     figures = {"noise_uv": math.sqrt(sum(value ** 2 for value in bands)) * 1e6}
     for (low, high), value in zip(NOISE_BANDS, bands):
         figures[f"noise_{low / 1e3:.0f}k_nv"] = value / math.sqrt(high - low) * 1e9
-    return figures
+    return finite(figures)
 
 
 def column(record, name):
@@ -175,15 +190,13 @@ def overload_figures(record, vbat, vdd, periods=3, headroom=HEADROOM):
     """Least margin of either integrator output to the op-amp's linear range over the last periods, and the frequency."""
     time = record["time"]
     rises = crossings(time, column(record, "v(outp)"), vbat / 2, 0.2 * vbat)
-    if len(rises) < periods + 1:
-        return {"margin_mv": math.nan, "frequency_khz": math.nan}
     start, stop = last_periods(rises, periods)
     inside = (time >= start) & (time <= stop)
     margin = math.inf
     for name in ("v(xdut.xcore.vcp)", "v(xdut.xcore.vcm)"):
         vc = column(record, name)[inside]
         margin = min(margin, float(np.min(vc)) - headroom, vdd - headroom - float(np.max(vc)))
-    return {"margin_mv": margin * 1e3, "frequency_khz": periods / (stop - start) / 1e3}
+    return finite({"margin_mv": margin * 1e3, "frequency_khz": periods / (stop - start) / 1e3})
 
 
 def release_time(time, differential):
@@ -205,27 +218,22 @@ def recovery_figures(record, vbat, periods=3, limit_deg=10.0, tolerance=0.05, re
     """
     time = record["time"]
     released = release_time(time, column(record, "v(inp_s)") - column(record, "v(inn_s)"))
-    hysteresis = 0.2 * vbat
-    rises_p = crossings(time, column(record, "v(outp)"), vbat / 2, hysteresis)
-    rises_m = crossings(time, column(record, "v(outm)"), vbat / 2, hysteresis)
-    rises_p = rises_p[rises_p >= released]
-    if len(rises_p) < reference + 1 or len(rises_m) == 0:
-        return {"recovery_us": math.nan, "frequency_khz": math.nan}
+    edges_p = output_edges(time, column(record, "v(outp)"), vbat)
+    edges_m = output_edges(time, column(record, "v(outm)"), vbat)
+    rises_p = edges_p[0][edges_p[0] >= released]
     start, stop = last_periods(rises_p, reference)
     idle_period = (stop - start) / reference
 
     def settled(span):
         steady = np.all(np.abs(np.diff(span) / idle_period - 1) <= tolerance)
-        return steady and skew_degrees(rises_p, rises_m, span[0], span[-1] + 1e-12) <= limit_deg
+        return steady and skew_degrees(edges_p, edges_m, span[0], span[-1] + 1e-12) <= limit_deg
 
-    figures = {"recovery_us": math.nan, "frequency_khz": 1e-3 / idle_period}
     if not settled(rises_p[-reference - 1:]):
-        return figures
+        raise BadRecord("the last periods of the record are not in phase at a steady frequency")
     for index in range(len(rises_p) - periods):
         if settled(rises_p[index: index + periods + 1]):
-            figures["recovery_us"] = (rises_p[index] - released) * 1e6
-            break
-    return figures
+            return finite({"recovery_us": (rises_p[index] - released) * 1e6, "frequency_khz": 1e-3 / idle_period})
+    raise BadRecord("the outputs never switch in phase at the idle frequency after the release")
 
 
 def tone_figures(record, frequency, periods=2, harmonics=10):
@@ -247,7 +255,7 @@ def tone_figures(record, frequency, periods=2, harmonics=10):
     in_phase = np.real(output_bins[fundamental] * np.conj(reference)) / abs(reference) ** 2
     last = np.fft.rfft(output[-512:])
     distortion = math.sqrt(sum(abs(last[k]) ** 2 for k in range(2, harmonics + 1))) / abs(last[1])
-    return {"gain_db": 20 * math.log10(max(in_phase, 1e-5)), "thd_pct": 100 * distortion}
+    return finite({"gain_db": 20 * math.log10(max(in_phase, 1e-5)), "thd_pct": 100 * distortion})
 
 
 def last_period_bins(record, frequency, points=4096):
@@ -268,6 +276,12 @@ def thdn_percent(record, frequency, band=20e3, points=4096):
         raise BadRecord("the output has no component at the tone")
     last = int(band / frequency)
     return 100 * math.sqrt(float(np.sum(np.abs(bins[2:last + 1]) ** 2))) / abs(bins[1])
+
+
+def thd1k_figures(record):
+    # 4096 points a period, so the switching residue cannot alias into the audio band
+    return finite({"gain_db": tone_figures(record, 1e3, periods=1)["gain_db"],
+                   "thd_pct": thdn_percent(record, 1e3, band=10e3), "thdn_pct": thdn_percent(record, 1e3)})
 
 
 def decode_frame(time, tck, tdo, after, bits=8):
@@ -294,8 +308,8 @@ def testmode_figures(record, vbat):
         raise BadRecord("the output did not switch during the count window")
     frequency = (len(window) - 1) / (window[-1] - window[0])
     expected = frequency * WINDOW_TICKS * TICK
-    return {"count": count, "expected_count": expected, "count_error": abs(count - expected),
-            "frequency_khz": frequency / 1e3}
+    return finite({"count": count, "expected_count": expected, "count_error": abs(count - expected),
+                   "frequency_khz": frequency / 1e3})
 
 
 def settled_time(time, value, share=0.99):
@@ -314,35 +328,45 @@ def settled_time(time, value, share=0.99):
 def startup_figures(record, vbat, supplies=("v(vbat_s)", "v(vdd_s)", "v(bias_on)"), periods=3, limit_deg=10.0):
     """Time from the last supply settled until both outputs switch in phase, and the load current before that."""
     time = record["time"]
-    settled = max(settled_time(time, record[name]) for name in supplies)
-    hysteresis = 0.2 * vbat
-    rises_p = crossings(time, record["v(outp)"], vbat / 2, hysteresis)
-    rises_m = crossings(time, record["v(outm)"], vbat / 2, hysteresis)
-    edges = np.sort(np.concatenate((rises_p, rises_m, crossings(time, record["v(outp)"], vbat / 2, hysteresis, False),
-                                    crossings(time, record["v(outm)"], vbat / 2, hysteresis, False))))
+    settled = max(settled_time(time, column(record, name)) for name in supplies)
+    edges_p = output_edges(time, column(record, "v(outp)"), vbat)
+    edges_m = output_edges(time, column(record, "v(outm)"), vbat)
+    edges = np.sort(np.concatenate(edges_p + edges_m))
     first_edge = edges[0] if len(edges) else time[-1]
     before = time <= first_edge
-    load = float(np.max(np.abs(record["i(lspeaker)"][before]))) * 1e3
-    locked = math.nan
+    load = float(np.max(np.abs(column(record, "i(lspeaker)")[before]))) * 1e3
+    rises_p = edges_p[0]
     for index in range(len(rises_p) - periods):
         span = rises_p[index: index + periods + 1]
         if span[-1] < settled:
             continue
-        if skew_degrees(rises_p, rises_m, span[0], span[-1] + 1e-12) <= limit_deg:
-            locked = (span[0] - settled) * 1e6
-            break
-    return {"time_us": max(locked, 0.0) if not math.isnan(locked) else math.nan, "load_ma": load}
+        if skew_degrees(edges_p, edges_m, span[0], span[-1] + 1e-12) <= limit_deg:
+            return finite({"time_us": max((span[0] - settled) * 1e6, 0.0), "load_ma": load})
+    raise BadRecord("the outputs never switch in phase after the supplies settle")
 
 
 def shift_percent(frequencies, nominal):
+    frequencies = list(frequencies)
+    # max() keeps a NaN only when it comes first, so every value is checked before the worst is taken
+    if not all(math.isfinite(value) for value in frequencies + [nominal]):
+        raise BadRecord("a frequency of the battery sweep is not finite")
     if nominal <= 0:
         raise BadRecord("the nominal frequency is not positive")
     return max(abs(value - nominal) for value in frequencies) / nominal * 100
 
 
 def report(figures):
+    finite(figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def figures_of(path, function, *arguments):
+    """function(record, *arguments) of the record in path; a failure names the file."""
+    try:
+        return function(load(path), *arguments)
+    except BadRecord as error:
+        raise BadRecord(f"{Path(path).name}: {error}") from None
 
 
 def main(argv):
@@ -352,29 +376,27 @@ def main(argv):
     vbat = float(os.environ["SIGNOFF_VBAT"])
     bench = argv[1]
     if bench == "idle":
-        report(idle_figures(load(folder / "idle.txt"), vbat))
+        report(figures_of(folder / "idle.txt", idle_figures, vbat))
     elif bench == "idlenoise":
-        report(idlenoise_figures(load(folder / "idlenoise.txt")))
+        report(figures_of(folder / "idlenoise.txt", idlenoise_figures))
     elif bench == "battery":
-        frequencies = {level: idle_figures(load(folder / f"battery_{level}.txt"), level)["frequency_khz"]
+        frequencies = {level: figures_of(folder / f"battery_{level}.txt", idle_figures, level)["frequency_khz"]
                        for level in (2.7, 3.6, 4.8)}
-        report({f"frequency_{str(level).replace('.', 'v')}_khz": value for level, value in frequencies.items()})
-        report({"frequency_shift_pct": shift_percent(frequencies.values(), frequencies[3.6])})
+        figures = {f"frequency_{str(level).replace('.', 'v')}_khz": value for level, value in frequencies.items()}
+        figures["frequency_shift_pct"] = shift_percent(frequencies.values(), frequencies[3.6])
+        report(figures)
     elif bench == "tone":
-        report(tone_figures(load(folder / "tone.txt"), 10e3))
+        report(figures_of(folder / "tone.txt", tone_figures, 10e3))
     elif bench == "thd1k":
-        record = load(folder / "thd1k.txt")
-        # 4096 points a period, so the switching residue cannot alias into the audio band
-        report({"gain_db": tone_figures(record, 1e3, periods=1)["gain_db"], "thd_pct": thdn_percent(record, 1e3, band=10e3),
-                "thdn_pct": thdn_percent(record, 1e3)})
+        report(figures_of(folder / "thd1k.txt", thd1k_figures))
     elif bench == "testmode":
-        report(testmode_figures(load(folder / "testmode.txt"), vbat))
+        report(figures_of(folder / "testmode.txt", testmode_figures, vbat))
     elif bench == "startup":
-        report(startup_figures(load(folder / "startup.txt"), vbat))
+        report(figures_of(folder / "startup.txt", startup_figures, vbat))
     elif bench == "overload":
-        report(overload_figures(load(folder / "overload.txt"), vbat, float(os.environ["SIGNOFF_VDD"])))
+        report(figures_of(folder / "overload.txt", overload_figures, vbat, float(os.environ["SIGNOFF_VDD"])))
     elif bench == "recovery":
-        report(recovery_figures(load(folder / "recovery.txt"), vbat))
+        report(figures_of(folder / "recovery.txt", recovery_figures, vbat))
     else:
         raise SystemExit(f"no bench {bench}")
 

@@ -27,6 +27,8 @@ cwoutm OUTM PGND 1p
 cwhold HOLD PGND 60f
 cwrst RST VSS 60f
 cwsense SENSE VSS 20f
+cwqp QP VSS 100f $ 1 mm of met2 and vias at 0.1 ff/um, from the core's left edge past its corner to the driver beside the bridge
+cwqm QM VSS 100f $ same route from the right edge
 cwiop IOP VSS 30f
 cwiom IOM VSS 30f
 cwiot IOT VSS 30f

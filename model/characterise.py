@@ -362,11 +362,11 @@ def characterise(folder, header, netlist, vbat, vdd, temperature):
 
 def idle_record(path, vbat):
     """The idle bench's figures of a transistor record; a record that gives none of them fails."""
-    figures = measure.idle_figures(measure.load(path), vbat)
-    for name in ("frequency_khz", "skew_deg", "battery_ma", "ripple_ma"):
-        if not math.isfinite(figures[name]):
-            raise Failed(f"the transistor idle run gave no {name}")
-    return figures
+    record = measure.load(path)
+    try:
+        return measure.idle_figures(record, vbat)
+    except measure.BadRecord as error:
+        raise Failed(f"the transistor idle run gave no figures: {error}") from None
 
 
 def transistor_idle(folder, header, netlist, vbat):

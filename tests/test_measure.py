@@ -1,11 +1,14 @@
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 
@@ -26,10 +29,10 @@ def write(path, columns):
 
 
 def idle_record(frequency=350e3, delay=20e-9, ripple=2e-3, battery=1.5e-3, control=0.6e-3, offset=0.0,
-                other_frequency=None):
+                other_frequency=None, high=3.6):
     time = np.linspace(0, 60e-6, 120001)
-    outp = square(time, frequency)
-    outm = square(time, other_frequency or frequency, delay) + offset
+    outp = square(time, frequency, high=high)
+    outm = square(time, other_frequency or frequency, delay, high=high) + offset
     return {
         "time": time,
         "v(outp)": outp,
@@ -70,6 +73,57 @@ def test_idle_skew_sees_anti_phase_and_either_order():
     assert early["skew_deg"] == pytest.approx(360 * 20e-9 * 350e3, rel=0.02)
 
 
+def edge_pair(rise=0.0, fall=0.0, count=12, period=1 / 350e3):
+    """OUTP's and OUTM's (rising, falling) edges, OUTM's rises and falls later by the given times."""
+    rises = 1e-6 + np.arange(count) * period
+    falls = rises + period / 2
+    return (rises, falls), (rises + rise, falls + fall), (rises[3], rises[9])
+
+
+def test_skew_of_equal_edges_20_ns_apart():
+    for delay in (20e-9, -20e-9):
+        outp, outm, window = edge_pair(delay, delay)
+        assert measure.skew_degrees(outp, outm, *window) == pytest.approx(2.52, rel=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(10e-9, 40e-9), (-10e-9, -40e-9), (40e-9, 10e-9), (-40e-9, -10e-9)])
+def test_skew_takes_the_larger_kind_of_edge(rise, fall):
+    # OUTM late for positive delays and OUTP late for negative ones, the falling edge worse in the first two
+    outp, outm, window = edge_pair(rise, fall)
+    assert measure.skew_degrees(outp, outm, *window) == pytest.approx(360 * 40e-9 * 350e3, rel=1e-6)
+    assert measure.skew_degrees(outm, outp, *window) == pytest.approx(360 * 40e-9 * 350e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("kind", [0, 1])
+def test_an_extra_or_missing_edge_on_either_output_is_not_locked(kind):
+    outp, outm, window = edge_pair(20e-9, 20e-9)
+    extra = list(outm)
+    extra[kind] = np.sort(np.append(outm[kind], outm[kind][5] + 0.3e-6))
+    assert measure.skew_degrees(outp, tuple(extra), *window) == 180
+    missing = list(outm)
+    missing[kind] = np.delete(outm[kind], 5)
+    assert measure.skew_degrees(outp, tuple(missing), *window) == 180
+    assert measure.skew_degrees(tuple(missing), outp, *window) == 180
+    other = list(outp)
+    other[kind] = np.sort(np.append(outp[kind], outp[kind][6] + 0.3e-6))
+    assert measure.skew_degrees(tuple(other), outm, *window) == 180
+
+
+def test_idle_skew_sees_a_glitch_on_outm():
+    record = idle_record()
+    time = record["time"]
+    # a 50 ns dropout of OUTM in its high half, 18.2 periods in and so within the last periods
+    glitch = (time > 18.2 / 350e3) & (time < 18.2 / 350e3 + 50e-9)
+    record["v(outm)"] = np.where(glitch, 0.0, record["v(outm)"])
+    assert measure.idle_figures(record, 3.6)["skew_deg"] == 180
+
+
+def test_idle_skew_reads_the_falling_edges():
+    record = idle_record(delay=10e-9)
+    record["v(outm)"] = square(record["time"], 350e3, 10e-9, duty=0.5 + 30e-9 * 350e3)
+    assert measure.idle_figures(record, 3.6)["skew_deg"] == pytest.approx(360 * 40e-9 * 350e3, rel=0.02)
+
+
 def test_skew_drift_of_a_faster_and_a_slower_other_side():
     # outp rises at k / 350 kHz and outm at 1 us + j / 352 kHz, so after the start-up edges outm's edges 1 to 19
     # lie in outp's whole periods and gain 18 (1 - 350 / 352) turns; with the rates swapped, edges 1 to 20 lose
@@ -78,6 +132,7 @@ def test_skew_drift_of_a_faster_and_a_slower_other_side():
     assert faster["skew_drift_deg"] == pytest.approx(360 * 18 * (1 - 350 / 352), rel=0.002)
     slower = measure.idle_figures(idle_record(frequency=352e3, delay=1e-6, other_frequency=350e3), 3.6)
     assert slower["skew_drift_deg"] == pytest.approx(360 * 19 * (352 / 350 - 1), rel=0.002)
+    assert 0 <= faster["skew_deg"] <= 180 and 0 <= slower["skew_deg"] <= 180
 
 
 def test_skew_drift_counts_a_whole_slip():
@@ -100,7 +155,8 @@ def test_skew_drift_of_a_short_record_fails():
         measure.skew_drift_degrees(np.arange(3) / 350e3, 1e-6 + np.arange(3) / 350e3)
     short = idle_record()
     short = {name: values[:10001] for name, values in short.items()}
-    assert all(math.isnan(value) for value in measure.idle_figures(short, 3.6).values())
+    with pytest.raises(measure.BadRecord):
+        measure.idle_figures(short, 3.6)
 
 
 def test_idle_offset_sign():
@@ -194,16 +250,99 @@ def test_startup_time_and_load_current():
     assert figures["load_ma"] == pytest.approx(5, rel=0.01)
 
 
-def test_startup_that_never_locks_has_no_time():
+def test_startup_waits_for_the_falling_edges():
+    record = startup_record()
+    time = record["time"]
+    late = np.where(time < 30e-6 + 1 / 350e3, 0.5e-6 * 350e3, 0.0)
+    record["v(outm)"] = np.where(time > 30e-6, square(time, 350e3, 30e-6, duty=0.5 + late), 0.0)
+    figures = measure.startup_figures(record, 3.6)
+    assert figures["time_us"] == pytest.approx(30 + 1e6 / 350e3 - 11.9, abs=0.05)
+
+
+def test_startup_that_never_locks_fails():
     record = startup_record()
     record["v(outm)"] = np.zeros_like(record["time"])
-    assert math.isnan(measure.startup_figures(record, 3.6)["time_us"])
+    with pytest.raises(measure.BadRecord):
+        measure.startup_figures(record, 3.6)
 
 
 def test_shift_percent_takes_the_worst_in_either_order():
     assert measure.shift_percent([300, 360, 330], 330) == pytest.approx(30 / 330 * 100)
     assert measure.shift_percent([360, 300, 330], 330) == pytest.approx(30 / 330 * 100)
     assert measure.shift_percent([320, 350, 330], 330) == pytest.approx(20 / 330 * 100)
+
+
+def test_shift_percent_fails_on_a_frequency_that_is_not_finite():
+    # max() over [332, 330, nan] gives 332, a shift of 0.6 %
+    for frequencies in ([332, 330, math.nan], [math.nan, 330, 332], [332, 330, math.inf]):
+        with pytest.raises(measure.BadRecord):
+            measure.shift_percent(frequencies, 330)
+    with pytest.raises(measure.BadRecord):
+        measure.shift_percent([332, 330], math.nan)
+
+
+def test_report_prints_nothing_when_a_figure_is_not_finite(capsys):
+    for bad in (math.nan, math.inf, -math.inf):
+        with pytest.raises(measure.BadRecord, match="skew_deg"):
+            measure.report({"frequency_khz": 350.0, "skew_deg": bad})
+    assert capsys.readouterr().out == ""
+    measure.report({"frequency_khz": 350.0})
+    assert capsys.readouterr().out == "frequency_khz = 350\n"
+
+
+def write_battery(folder, dead=None):
+    for level in (2.7, 3.6, 4.8):
+        record = {name: values[::10] for name, values in idle_record(high=level).items()}
+        if level == dead:
+            record["v(outp)"] = np.zeros_like(record["time"])
+            record["v(outm)"] = np.zeros_like(record["time"])
+        write(folder / f"battery_{level}.txt", record)
+
+
+def run_bench(monkeypatch, folder, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VBAT", "3.6")
+    measure.main(["measure.py", bench])
+
+
+def test_battery_bench_prints_the_shift(tmp_path, monkeypatch, capsys):
+    write_battery(tmp_path)
+    run_bench(monkeypatch, tmp_path, "battery")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"frequency_2v7_khz", "frequency_3v6_khz", "frequency_4v8_khz", "frequency_shift_pct"}
+    assert float(printed["frequency_4v8_khz"]) == pytest.approx(350, rel=1e-3)
+    assert float(printed["frequency_shift_pct"]) == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.parametrize("dead", [2.7, 4.8])
+def test_battery_bench_fails_when_one_level_never_switches(tmp_path, monkeypatch, capsys, dead):
+    write_battery(tmp_path, dead)
+    with pytest.raises(measure.BadRecord, match=f"battery_{dead}.txt"):
+        run_bench(monkeypatch, tmp_path, "battery")
+    assert capsys.readouterr().out == ""
+
+
+def test_idle_bench_fails_on_a_missing_garbled_or_silent_record(tmp_path, monkeypatch):
+    with pytest.raises(measure.BadRecord, match="idle.txt is missing"):
+        run_bench(monkeypatch, tmp_path, "idle")
+    (tmp_path / "idle.txt").write_text("time v(outp)\n0 1\n1 nan\n")
+    with pytest.raises(measure.BadRecord, match="idle.txt"):
+        run_bench(monkeypatch, tmp_path, "idle")
+    record = {name: values[::10] for name, values in idle_record().items()}
+    record["v(outp)"] = np.full_like(record["time"], 3.6)
+    write(tmp_path / "idle.txt", record)
+    with pytest.raises(measure.BadRecord, match="idle.txt"):
+        run_bench(monkeypatch, tmp_path, "idle")
+
+
+def test_script_exits_non_zero_with_the_reason(tmp_path):
+    write_battery(tmp_path, 4.8)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VBAT="3.6")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "battery"], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "battery_4.8.txt" in result.stderr
 
 
 def test_average_on_uneven_steps():
@@ -235,13 +374,11 @@ def test_load_reads_a_written_record(tmp_path):
 
 
 def test_a_dead_output_gives_no_figure():
-    record = idle_record()
-    record["v(outp)"] = np.zeros_like(record["time"])
-    assert all(math.isnan(value) for value in measure.idle_figures(record, 3.6).values())
-    record = idle_record()
-    record["v(outm)"] = np.zeros_like(record["time"])
-    assert math.isinf(measure.idle_figures(record, 3.6)["skew_deg"])
-    assert math.isinf(measure.idle_figures(record, 3.6)["skew_drift_deg"])
+    for name in ("v(outp)", "v(outm)"):
+        record = idle_record()
+        record[name] = np.zeros_like(record["time"])
+        with pytest.raises(measure.BadRecord):
+            measure.idle_figures(record, 3.6)
 
 
 def test_idle_battery_current_needs_both_supplies():
@@ -280,6 +417,13 @@ def test_idle_noise_bands_keep_their_order():
 def test_idle_noise_needs_a_long_record():
     with pytest.raises(measure.BadRecord):
         measure.idlenoise_figures(noise_record([(10e3, 1e-6)], duration=100e-6))
+
+
+def test_idle_noise_of_a_record_that_is_not_finite_fails():
+    record = noise_record([(10e3, 1e-6)])
+    record["i(lspeaker)"][-1000] = math.nan
+    with pytest.raises(measure.BadRecord):
+        measure.idlenoise_figures(record)
 
 
 def triangle(time, frequency, low, high):
@@ -322,21 +466,25 @@ def test_overload_margin_is_negative_outside_the_range_and_follows_the_rail():
 def test_overload_without_switching_or_a_node_fails():
     record = overload_record()
     record["v(outp)"] = np.full_like(record["time"], 3.6)
-    assert all(math.isnan(value) for value in measure.overload_figures(record, 3.6, 1.8).values())
+    with pytest.raises(measure.BadRecord):
+        measure.overload_figures(record, 3.6, 1.8)
     record = overload_record()
     del record["v(xdut.xcore.vcm)"]
     with pytest.raises(measure.BadRecord):
         measure.overload_figures(record, 3.6, 1.8)
 
 
-def recovery_record(release=100e-6, locked_periods=4, frequency=335e3, offset=0.6e-6):
+def recovery_record(release=100e-6, locked_periods=4, frequency=335e3, offset=0.6e-6, falls_only=False):
     # outm runs 0.6 us late until a quarter period before the rise that locks
     lock_at = release + (locked_periods - 0.25) / frequency
     time = np.arange(0, 160e-6, 5e-9)
     level = np.where((time > 5e-6) & (time < release), 1.08, 0.0)
     outp = np.where(time < release, 3.6, square(time, frequency, release))
     late = np.where(time < lock_at, offset, 0.0)
-    outm = np.where(time < release, 0.0, square(time - late, frequency, release))
+    if falls_only:
+        outm = np.where(time < release, 0.0, square(time, frequency, release, duty=0.5 + late * frequency))
+    else:
+        outm = np.where(time < release, 0.0, square(time - late, frequency, release))
     return {"time": time, "v(inp_s)": 0.9 + level, "v(inn_s)": 0.9 - level, "v(outp)": outp, "v(outm)": outm}
 
 
@@ -351,7 +499,13 @@ def test_recovery_sees_a_later_lock_and_a_pair_left_out_of_phase():
     late = measure.recovery_figures(recovery_record(locked_periods=9), 3.6)["recovery_us"]
     assert late - early == pytest.approx(7e6 / 335e3, abs=0.05)
     never = recovery_record(locked_periods=40)
-    assert math.isnan(measure.recovery_figures(never, 3.6)["recovery_us"])
+    with pytest.raises(measure.BadRecord):
+        measure.recovery_figures(never, 3.6)
+
+
+def test_recovery_waits_for_the_falling_edges():
+    figures = measure.recovery_figures(recovery_record(falls_only=True), 3.6)
+    assert figures["recovery_us"] == pytest.approx(4e6 / 335e3, abs=0.05)
 
 
 def test_recovery_without_a_release_or_an_output_fails():

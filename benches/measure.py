@@ -361,7 +361,12 @@ def main(argv):
         report({f"frequency_{str(level).replace('.', 'v')}_khz": value for level, value in frequencies.items()})
         report({"frequency_shift_pct": shift_percent(frequencies.values(), frequencies[3.6])})
     elif bench == "tone":
-        report(tone_figures(load(folder / "tone.txt"), 10e3))
+        record = load(folder / "tone.txt")
+        held = (record["time"][-1] - record["time"][0] - 20e-6) * 10e3
+        periods = min(2, math.floor(held + 1e-6))
+        if periods < 1:
+            raise BadRecord("the tone record holds no whole period after its 20 us of settling")
+        report(tone_figures(record, 10e3, periods=periods))
     elif bench == "thd1k":
         record = load(folder / "thd1k.txt")
         # 4096 points a period, so the switching residue cannot alias into the audio band

@@ -8,8 +8,12 @@ samtern 10 kHz tone at the 0.1 W level
 * 0.894 V rms across 8 ohm is 0.1 W, so 0.632 V peak differential at the input for 6 dB
 .param tone_peak=0.316
 
-vinp inp_s 0 sin({vdd/2} {tone_peak} 10k 0 0 0)
-vinn inn_s 0 sin({vdd/2} {-tone_peak} 10k 0 0 0)
+* both sources' centre, moved from vdd/2 to try the input common-mode range
+.param centre=0
+.csparam stop={centre == 0 ? 220u : 125u}
+
+vinp inp_s 0 sin({vdd/2 + centre} {tone_peak} 10k 0 0 0)
+vinn inn_s 0 sin({vdd/2 + centre} {-tone_peak} 10k 0 0 0)
 
 * measurement filters, fourth-order Butterworth at 100 kHz between 1 k terminations
 ein in_diff 0 inp_s inn_s 1
@@ -27,12 +31,13 @@ lout_3 out_f2 out_filtered 2.941m
 cout_4 out_filtered 0 1.218n
 rout_load out_filtered 0 1k
 
-* the tone is held for two periods after 20 us of settling; gain comes from both, THD from the last
+* the tone is held for two periods after 20 us of settling, or one with its centre moved; gain comes
+* from every whole period, THD from the last
 .control
 set wr_singlescale
 set wr_vecnames
 save v(in_filtered) v(out_filtered)
-tran 5n 220u 0 2n
+tran 5n $&stop 0 2n
 wrdata tone.txt v(in_filtered) v(out_filtered)
 .endc
 .end

@@ -11,9 +11,9 @@ xr4 r3 r4 sub window_r20k
 xr5 r4 b sub window_r20k
 .ends window_r100k
 
-.subckt window_reference vdd ref vss
-* each leg is three strings of three 20 k units in parallel, still 20 k, so that the legs match as nine units
-xr1 vdd a1 vss window_r20k $ 10 k source, its noise near that of the side's own resistor network
+.subckt window_reference vdd ref vss inp inn
+* each rail leg is three strings of three 20 k units in parallel, still 20 k, so that the legs match as nine units
+xr1 vdd a1 vss window_r20k $ with the pin legs a 7.1 k source, its noise below that of the side's own resistor network
 xr2 a1 a2 vss window_r20k $ three units in series make a 60 k string
 xr3 a2 ref vss window_r20k $ three strings in parallel make the 20 k upper leg
 xr4 vdd b1 vss window_r20k $ second string of the upper leg
@@ -31,7 +31,32 @@ xr15 e2 vss vss window_r20k $ second string of the lower leg
 xr16 ref f1 vss window_r20k $ third string of the lower leg
 xr17 f1 f2 vss window_r20k $ third string of the lower leg
 xr18 f2 vss vss window_r20k $ third string of the lower leg
-xc ref vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF as on vref, 0.1 us with the 10 k source
+
+* pin legs, each two strings of five 20 k units in parallel
+* A 50 k leg from each pin moves ref by 2/7 of the input common mode's error, which cancels that error's
+* current into the summing node, because 1/R_I is 2/7 of 1/R_I + 1/R_F + 1/R_T. A differential input
+* leaves ref where it is, since each pin has one leg.
+xr19 inp g1 vss window_r20k $ five units in series make a 100 k string, from the rail legs' unit so that their ratio of 2.5 holds
+xr20 g1 g2 vss window_r20k $ first string of the inp leg
+xr21 g2 g3 vss window_r20k $ first string of the inp leg
+xr22 g3 g4 vss window_r20k $ first string of the inp leg
+xr23 g4 ref vss window_r20k $ first string of the inp leg
+xr24 inp h1 vss window_r20k $ two strings in parallel make the 50 k inp leg
+xr25 h1 h2 vss window_r20k $ second string of the inp leg
+xr26 h2 h3 vss window_r20k $ second string of the inp leg
+xr27 h3 h4 vss window_r20k $ second string of the inp leg
+xr28 h4 ref vss window_r20k $ second string of the inp leg
+xr29 inn j1 vss window_r20k $ the inn leg equals the inp leg, so a differential input cancels at ref
+xr30 j1 j2 vss window_r20k $ first string of the inn leg
+xr31 j2 j3 vss window_r20k $ first string of the inn leg
+xr32 j3 j4 vss window_r20k $ first string of the inn leg
+xr33 j4 ref vss window_r20k $ first string of the inn leg
+xr34 inn k1 vss window_r20k $ second string of the inn leg
+xr35 k1 k2 vss window_r20k $ second string of the inn leg
+xr36 k2 k3 vss window_r20k $ second string of the inn leg
+xr37 k3 k4 vss window_r20k $ second string of the inn leg
+xr38 k4 ref vss window_r20k $ second string of the inn leg
+xc ref vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF as on vref, 71 ns with the 7.1 k source
 .ends window_reference
 
 .subckt window_gate a y sel selb vdd vss
@@ -108,13 +133,15 @@ xsidem INP OUTM VTM SM VCM UM XM XP VSS VDD SYNC_OFF SYNC_ON window_side
 * coupling select
 xinvn SYNC_ON SYNC_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ static pin, two fingers of 0.5 about the core's axis
 xinvp SYNC_ON SYNC_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ twice the nmos, two fingers about the core's axis
+* weak pull-down, so that an open SYNC_OFF pin leaves the coupling on
+xpull SYNC_OFF VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3.6 uA at tt, 5.7 uA at most (ff, -20 C, 1.89 V) from a driven pin, kept below l=19, where the kit's ss model of this width has a negative pclm
 
-* integrator references vrefp and vrefm = vdd/2
+* integrator references vrefp and vrefm = vdd/2 + (2/7)(input common mode - vdd/2)
 * Each integrator has a reference of its own. Its op-amp's input pair moves the reference at every edge
 * of its side through some 25 pF of gate capacitance, and a shared reference passed that step on to the
 * other side, which coupled the loops with SYNC_OFF high.
-xrefp VDD VREFP VSS window_reference
-xrefm VDD VREFM VSS window_reference
+xrefp VDD VREFP VSS INP INN window_reference
+xrefm VDD VREFM VSS INP INN window_reference
 
 * midpoint amplifier's reference vref = vdd/2
 xrv1 VDD rv VSS window_r100k

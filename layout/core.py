@@ -624,10 +624,12 @@ SIDE_RESISTORS = [
     ("rx", "out", "xown", 20), ("rb", "xsel", "u", 16), ("rxt", "xown", "VTM", 5), ("rf", "out", "sum", 4),
     ("ri", "in", "sum", 2), ("ra", "vc", "u", 2), ("rz", "mid", "VSS", -2), ("rt", "VTM", "sum", 1),
 ]
-# a reference leg is three strings of three units in parallel; the strings of the left half, outward in
-REFERENCE = {"rr_top": ("VDD", "ref"), "rr_bottom": ("ref", "VSS")}
-REFERENCE_STRINGS = [("rr_bottom", "p"), ("rr_top", "m"), ("rr_bottom", "m"), ("rr_bottom", "m"), ("rr_top", "p"),
-                     ("rr_top", "p")]
+# a reference's rail leg is three strings of three units in parallel and its leg from each input pin two
+# strings of five; the strings of the left half, outward in. Each pin leg has one string in each half.
+REFERENCE = {"rr_top": ("VDD", "ref", 3), "rr_bottom": ("ref", "VSS", 3), "rr_own": ("in", "ref", 5),
+             "rr_cross": ("in_other", "ref", 5)}
+REFERENCE_STRINGS = [("rr_bottom", "p"), ("rr_own", "p"), ("rr_top", "m"), ("rr_cross", "m"), ("rr_bottom", "m"),
+                     ("rr_bottom", "m"), ("rr_own", "m"), ("rr_top", "p"), ("rr_cross", "p"), ("rr_top", "p")]
 # the shared chains, each a run of units of these lengths; the odd threshold pieces end their chains
 SHARED_RESISTORS = [
     ("rv_top", "VDD", "VREF", [UNIT_L] * 10), ("rv_bottom", "VREF", "VSS", [UNIT_L] * 10),
@@ -664,6 +666,8 @@ DUMMY = ("dummy", "g", 0)
 def side_net(net, side):
     if side == "g" or net.isupper():
         return net
+    if net == "in_other":
+        return SIDES[OTHER[side]]["in"]
     return SIDES[side].get(net, f"{net}_{side}")
 
 
@@ -714,7 +718,7 @@ def side_units():
             blocks[side][1].extend([(name, side, 0)] * (units // 2))
     left = blocks["p"][0] + blocks["m"][0][::-1] + blocks["m"][1] + blocks["p"][1][::-1]
     for k, (name, side) in enumerate(REFERENCE_STRINGS):
-        left += [(name, side, k + 1)] * 3
+        left += [(name, side, k + 1)] * REFERENCE[name][2]
     parted = []
     for slot in left:
         if parted and parted[-1][1] != slot[1]:
@@ -723,7 +727,7 @@ def side_units():
     mirrored = [(name, OTHER[side], -group) for name, side, group in reversed(parted)]
     slots = [DUMMY] * 2 + parted + [DUMMY] * TRUNK_GAP + mirrored + [DUMMY] * 2
     table = {name: (a, b, count) for name, a, b, count in SIDE_RESISTORS}
-    table.update({name: (a, b, 3) for name, (a, b) in REFERENCE.items()})
+    table.update(REFERENCE)
     heads, internal = chain_heads(slots, table)
     return [(UNIT_W, UNIT_L, *heads.get(i, ("dummy", ""))) for i in range(len(slots))], internal
 
@@ -852,6 +856,10 @@ def window():
                     (kind, width / 2, 0.15, ["SYNC_OFF"] * 2, [rail, "SYNC_ON", rail], ()),
                     (kind, width, 0.15, [on, off], ["XP", "xsel_m", "XM"], ())],
                    [rail, "XP", rail, "XM", rail, ("xsel_p", "xsel_m"), "SYNC_ON"], across=(rail,), **spread)
+        if kind == "nfet":
+            # SYNC_OFF pull-down, centred on the axis above the inverter
+            block.band([("nfet", 0.42, 16, ["VDD"], ["SYNC_OFF", "VSS"], ())], ["SYNC_OFF", "VSS"],
+                       x0=snap(centre - 8 - END), across=("SYNC_OFF", "VSS"))
         block.taps("p" if kind == "nfet" else "n", rail, x0=x0 - 0.5, x1=x1 + 0.5, across=True)
     block.top += 0.5
     block.well(well, x0=x0 - 1.0, x1=x1 + 1.0)

@@ -264,6 +264,60 @@ def unit_geometry():
     return float(match.group(1)), float(match.group(2))
 
 
+# window resistors in 20 k units
+UNIT_COUNTS = {"window_r20k": 1, "window_r100k": 5}
+
+
+def reference_offset_sigma(vdd, unit_sigma, text=None):
+    """Mismatch sigma of an integrator's reference with the inputs centred, from the window_reference cell.
+
+    Each instance is a resistor of its unit count with a draw of unit_sigma over the root of that count.
+    The ports other than vdd, ref and vss are the input pins, held at vdd/2.
+    """
+    text = (ROOT / "cells" / "window.spice").read_text() if text is None else text
+    body = re.search(r"^\.subckt\s+window_reference\s+(.*?)$(.*?)^\.ends", text,
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise Failed("cells/window.spice has no subcircuit window_reference")
+    ports = body.group(1).split()
+    if not {"vdd", "ref", "vss"} <= set(ports):
+        raise Failed("window_reference has no vdd, ref or vss port")
+    fixed = {port: vdd if port == "vdd" else 0.0 if port == "vss" else vdd / 2 for port in ports if port != "ref"}
+    resistors = []
+    for line in body.group(2).splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0][:1] == "*":
+            continue
+        if words[0][:1].lower() == "x" and len(words) >= 5 and words[4] in UNIT_COUNTS:
+            resistors.append((words[1], words[2], UNIT_COUNTS[words[4]]))
+        elif not (words[0][:1].lower() == "x" and "cap_mim" in line):
+            raise Failed(f"window_reference holds a device that is not a window unit: {line.strip()}")
+    free = sorted({net for a, b, _ in resistors for net in (a, b)} - set(fixed))
+    if "ref" not in free:
+        raise Failed("window_reference has no resistor to ref")
+
+    def solve(values):
+        index = {net: k for k, net in enumerate(free)}
+        matrix, drive = np.zeros((len(free), len(free))), np.zeros(len(free))
+        for (a, b, _), value in zip(resistors, values):
+            for near, far in ((a, b), (b, a)):
+                if near in index:
+                    matrix[index[near], index[near]] += 1 / value
+                    if far in index:
+                        matrix[index[near], index[far]] -= 1 / value
+                    else:
+                        drive[index[near]] += fixed[far] / value
+        return np.linalg.solve(matrix, drive)[index["ref"]]
+
+    nominal = [count for _, _, count in resistors]
+    centre, step, total = solve(nominal), 1e-6, 0.0
+    for k, (_, _, count) in enumerate(resistors):
+        moved = list(nominal)
+        moved[k] *= 1 + step
+        total += ((solve(moved) - centre) / step * unit_sigma / math.sqrt(count)) ** 2
+    return math.sqrt(total)
+
+
 def report(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
@@ -331,7 +385,7 @@ def characterise(folder, header, netlist, vbat, vdd, temperature):
         diode=bridge["diode_v"], vdd_current=vdd_current, vbat_current=vbat_current,
         side_noise=noise["side_noise_uv"] * 1e-6,
         resistor_sigma=unit_sigma, capacitor_sigma=mim_sigma,
-        reference_sigma=vdd / 4 * math.sqrt(2) * unit_sigma / 3,
+        reference_sigma=reference_offset_sigma(vdd, unit_sigma),
         opamp_offset_sigma=OPAMP_OFFSET_SIGMA, high_offset_sigma=HIGH_OFFSET_SIGMA, low_offset_sigma=LOW_OFFSET_SIGMA)
 
     # the poly resistors must make their noise in .noise, so the estimate cannot lie below theirs

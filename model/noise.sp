@@ -7,10 +7,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ibias ib vss dc 10u
 
-* input pin through the board's 100 ohm, the side's own reference and an ideal midpoint
+* both input pins through the board's 100 ohm, the side's own reference and an ideal midpoint
 vin in_source 0 dc {vdd/2} ac 1
 rin in_source in 100
-xref vdd ref vss window_reference
+vother other_source 0 dc {vdd/2}
+rother other_source other 100
+xref vdd ref vss in other window_reference
 vvtm vtm 0 {1.25*vdd/2-vbat/8}
 vxother xother 0 {vdd/2}
 xside in out vtm s vc u xown xother vss vdd vss vdd window_side

@@ -9,9 +9,11 @@ ibias ib vss dc 10u
 
 * one side's network with its own reference, on a supply of its own so it stays out of the op-amp's current
 vdd_network vdd_network 0 {vdd}
-xref vdd_network ref vss window_reference
+xref vdd_network ref vss in other window_reference
 vin in_source 0 {vdd/2}
 rin in_source in 100
+vother other_source 0 {vdd/2}
+rother other_source other 100
 vbridge bridge 0 {vbat/2}
 vvtm vtm 0 {1.25*vdd/2-vbat/8}
 vxother xother 0 {vdd/2}

@@ -128,6 +128,39 @@ def test_tone_gain_rejects_inverted_and_quadrature_output():
     assert shifted["gain_db"] < -40
 
 
+def tone_bench(tmp_path, monkeypatch, capsys, stop, gains):
+    # gains of (from, gain) over the record, the last period also carrying a 2 % third harmonic
+    time = np.linspace(0, stop, int(round(stop / 5e-9)) + 1)
+    source = 0.632 * np.sin(2 * np.pi * 10e3 * time)
+    gain = np.ones_like(time)
+    for start, value in gains:
+        gain[time >= start] = value
+    harmonic = np.where(time >= stop - 100e-6, 0.02 * 0.632 * np.sin(3 * 2 * np.pi * 10e3 * time), 0.0)
+    write(tmp_path / "tone.txt", {"time": time, "v(in_filtered)": source, "v(out_filtered)": gain * source + harmonic})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VBAT", "3.6")
+    measure.main(["measure.py", "tone"])
+    lines = capsys.readouterr().out.split("\n")
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines if line)}
+
+
+def test_tone_bench_of_one_period_after_settling(tmp_path, monkeypatch, capsys):
+    figures = tone_bench(tmp_path, monkeypatch, capsys, 125e-6, [(0, 0.5), (25e-6, 2.0)])
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert figures["thd_pct"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_tone_bench_of_two_periods_takes_the_gain_from_both(tmp_path, monkeypatch, capsys):
+    figures = tone_bench(tmp_path, monkeypatch, capsys, 220e-6, [(0, 0.5), (20e-6, 2.0), (120e-6, 1.0)])
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(1.5), abs=0.01)
+    assert figures["thd_pct"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_tone_bench_shorter_than_a_period_after_settling_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(measure.BadRecord):
+        tone_bench(tmp_path, monkeypatch, capsys, 110e-6, [(0, 2.0)])
+
+
 def test_thdn_counts_the_band_and_thd_only_harmonics():
     time = np.linspace(0, 1.2e-3, 240001)
     source = 0.632 * np.sin(2 * np.pi * 1e3 * time)

@@ -138,6 +138,47 @@ def test_cell_nets_split_ports_from_inner_nets():
     assert not set(ports) & set(inner)
 
 
+def reference_cell(ports, legs):
+    # legs of (from, strings, units a string, unit cell) into ref
+    lines = [f".subckt window_reference {ports}"]
+    for leg, (start, strings, units, unit) in enumerate(legs):
+        for string in range(strings):
+            nodes = [start] + [f"n{leg}_{string}_{k}" for k in range(1, units)] + ["ref"]
+            lines += [f"xr{leg}_{string}_{k} {a} {b} vss {unit} $ size"
+                      for k, (a, b) in enumerate(zip(nodes, nodes[1:]))]
+    lines += ["xc ref vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56", ".ends window_reference"]
+    return "\n".join(lines) + "\n"
+
+
+def test_reference_sigma_of_rail_legs_alone_and_with_pin_legs():
+    rails = [("vdd", 3, 3, "window_r20k"), ("vss", 3, 3, "window_r20k")]
+    alone = characterise.reference_offset_sigma(1.8, 0.01, reference_cell("vdd ref vss", rails))
+    assert alone == pytest.approx(1.8 / 4 * math.sqrt(2) * 0.01 / 3, rel=1e-3)
+    pins = rails + [("inp", 2, 5, "window_r20k"), ("inn", 2, 5, "window_r20k")]
+    both = characterise.reference_offset_sigma(1.8, 0.01, reference_cell("vdd ref vss inp inn", pins))
+    assert both == pytest.approx(1.8 / 5.6 * math.sqrt(2) * 0.01 / 3, rel=1e-3)
+    assert characterise.reference_offset_sigma(1.8, 0.01) == pytest.approx(both, rel=1e-6)
+
+
+def test_reference_sigma_of_an_unequal_or_coarser_leg():
+    # a lower leg of two units in series against the upper 20 k of nine: ref at 1.2 V, 0.4 V per unit of ln R
+    cell = reference_cell("vdd ref vss", [("vdd", 3, 3, "window_r20k"), ("vss", 1, 2, "window_r20k")])
+    expected = 0.4 * 0.01 * math.hypot(1 / 3, 1 / math.sqrt(2))
+    assert characterise.reference_offset_sigma(1.8, 0.01, cell) == pytest.approx(expected, rel=1e-3)
+    coarse = reference_cell("vdd ref vss", [("vdd", 3, 3, "window_r100k"), ("vss", 3, 3, "window_r100k")])
+    assert characterise.reference_offset_sigma(1.8, 0.01, coarse) == pytest.approx(
+        1.8 / 4 * math.sqrt(2) * 0.01 / 3 / math.sqrt(5), rel=1e-3)
+
+
+def test_reference_sigma_of_a_missing_or_foreign_cell_fails():
+    with pytest.raises(characterise.Failed):
+        characterise.reference_offset_sigma(1.8, 0.01, ".subckt window_side a b\n.ends window_side\n")
+    foreign = reference_cell("vdd ref vss", [("vdd", 1, 1, "window_r20k")]).replace(
+        ".ends", "xr9 ref vss vss sky130_fd_pr__res_high_po w=1.41 l=85.64\n.ends")
+    with pytest.raises(characterise.Failed):
+        characterise.reference_offset_sigma(1.8, 0.01, foreign)
+
+
 def test_kit_coefficient_from_the_header_includes(tmp_path):
     models = tmp_path / "models_global.spice"
     models.write_text(".param\n+ sw_mm_cmim = 4.700e-03 ;  MIM capacitor\n+ sw_other = 1\n")

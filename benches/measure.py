@@ -258,6 +258,15 @@ def tone_figures(record, frequency, periods=2, harmonics=10):
     return finite({"gain_db": 20 * math.log10(max(in_phase, 1e-5)), "thd_pct": 100 * distortion})
 
 
+def held_tone_figures(record, frequency=10e3, settle=20e-6):
+    """Tone figures over the whole periods, one or two, that the record holds after its settling."""
+    held = (record["time"][-1] - record["time"][0] - settle) * frequency
+    periods = min(2, math.floor(held + 1e-6))
+    if periods < 1:
+        raise BadRecord("the tone record holds no whole period after its settling")
+    return tone_figures(record, frequency, periods=periods)
+
+
 def last_period_bins(record, frequency, points=4096):
     """Spectrum of the filtered output over the last whole period, bin k at k times the tone."""
     time = record["time"]
@@ -386,7 +395,7 @@ def main(argv):
         figures["frequency_shift_pct"] = shift_percent(frequencies.values(), frequencies[3.6])
         report(figures)
     elif bench == "tone":
-        report(figures_of(folder / "tone.txt", tone_figures, 10e3))
+        report(figures_of(folder / "tone.txt", held_tone_figures))
     elif bench == "thd1k":
         report(figures_of(folder / "thd1k.txt", thd1k_figures))
     elif bench == "testmode":

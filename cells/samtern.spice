@@ -4,6 +4,7 @@
 .include driver.spice
 .include bridge.spice
 .include sense.spice
+.include decap.spice
 
 .subckt samtern INP INN OUTP OUTM VBAT PGND VDD VSS IBIAS SENSE SYNC_OFF
 xcore INP INN OUTP OUTM VBAT VDD VSS IOP IOM IOT ICHP ICLP ICHM ICLM RST SYNC_OFF QP QM core
@@ -16,6 +17,10 @@ xbridgep GPP GNP OUTP VBAT PGND bridge
 xdriverm QM HOLD GPM GNM VBAT PGND VDD VSS driver
 xbridgem GPM GNM OUTM VBAT PGND bridge
 xsense OUTP SENSE ISN VDD VSS sense
+xdecap VDD VSS decap
+
+* estimated p-substrate between the grounds' taps, which share it
+rsubstrate VSS PGND 100
 
 * estimated wire loads
 cwgpp GPP PGND 0.5p

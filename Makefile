@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_mode_cosim.so
 CORNER ?= tt
 
-.PHONY: all setup cosim tables idle test blocks crossover trade recovery crossings montecarlo idlenoise thd1k layout extract picture plots lint logic flow clean
+.PHONY: all setup cosim rating tables idle test blocks crossover trade recovery crossings montecarlo idlenoise thd1k layout extract picture plots lint logic flow clean
 
 all: cosim
 
@@ -24,6 +24,12 @@ $(COSIM): rtl/test_mode.sv rtl/test_mode_cosim.sv
 	cd build/cosim && ngspice vlnggen -- -sv --top-module test_mode_cosim test_mode_cosim.v ../../rtl/test_mode.sv > vlnggen.log 2>&1
 	test -f $@
 
+# the device-rating probes that the battery and tone benches include
+rating: build/rating.spice
+
+build/rating.spice: benches/rating.py $(wildcard cells/*.spice)
+	$(PYTHON) benches/rating.py $@
+
 tables: setup
 	for corner in tt ss ff; do $(PYTHON) tools/tables.py --corner $$corner || exit 1; done
 
@@ -36,7 +42,7 @@ idle: setup cosim extract
 SIGNOFF_JOBS_core := 1
 SIGNOFF_JOBS_samtern := 4
 
-test: setup cosim extract
+test: setup cosim extract rating
 	$(PYTHON) -m pytest -q tests
 	pids=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 		signoff run $$config -j $$(case $$name in core) echo $(SIGNOFF_JOBS_core);; *) echo $(SIGNOFF_JOBS_samtern);; esac) > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; done; \
@@ -61,7 +67,7 @@ extract: layout
 
 # the datasheet's plots, from an idle, a tone and a model run at tt
 PLOTS := build/records/plots
-plots: setup cosim extract
+plots: setup cosim extract rating
 	signoff sim signoff/samtern.toml idle --corner tt --at coupling=1 --samples 0 --out $(PLOTS)/idle
 	signoff sim signoff/samtern.toml tone --corner tt --out $(PLOTS)/tone
 	signoff sim signoff/samtern.toml model --corner tt --out $(PLOTS)/model
@@ -81,7 +87,7 @@ JOBS ?= 8
 BRIDGE_CROSSINGS := ss_cold_low ss_hot_low ff_hot_low ff_cold_low
 
 # a row missed at a crossing is part of the record, so the second run goes ahead and the target fails at the end
-crossings: setup cosim extract
+crossings: setup cosim extract rating
 	status=0; \
 	signoff sim $(SWEEPS) idle battery stability opamp_loop opamp_noise comparator_high comparator_low comparator_offset latch bias \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings || status=1; \

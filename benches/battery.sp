@@ -32,4 +32,7 @@ save v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
 tran 2n 32u 0 2n
 wrdata battery_4.8.txt v(outp) v(outm) i(lspeaker) i(vbat_src) i(vdd_src)
 .endc
+
+* largest terminal voltages of the last analysis against the kit's ratings
+.include ../build/rating.spice
 .end

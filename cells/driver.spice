@@ -5,15 +5,21 @@ xm1 in_bar IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xm2 in_bar IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos for mobility
 xm3 in_buffered in_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one level shifter gate
 xm4 in_buffered in_bar VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos for mobility
+* the level shifter's edges kick these gates back through the pull-downs' overlap
+xc5 in_bar VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 ff, holds in_bar within 30 mv of the rails when lsq switches
+xc6 in_buffered VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ same for in_buffered and lsqb
 
 * level shifter
 xm5 lsq in_bar PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 ma at 1.71 v gate drive overrides the cross-coupled pair
 xm6 lsqb in_buffered PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xm5 on the other side
 xm7 lsq lsqb VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ long and narrow so it loses to the pull-down at 4.8 v
 xm8 lsqb lsq VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as xm7
+* the pull-downs' overlap kicks their drains past the rails when in_bar and in_buffered switch
+xc3 lsq PGND sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 ff against about 5 ff of xm5 overlap, holds lsq within 0.2 v of the rails
+xc4 lsqb PGND sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ same for lsqb and xm6
 
 * hold gating
-xm9 high lsqb PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor, drives two small gates
+xm9 high lsqb PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor, drives four small gates
 xm10 high HOLD PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xm9, hold forces high low
 xm11 high HOLD hold_series VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, three times xm9
 xm12 hold_series lsqb VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xm11

@@ -10,7 +10,11 @@ samtern 10 kHz tone at the 0.1 W level
 
 * both sources' centre, moved from vdd/2 to try the input common-mode range
 .param centre=0
-.csparam stop={centre == 0 ? 220u : 125u}
+
+* whole tone periods held after 20 us of settling; the rows that read only the last period hold one
+.param periods=2
+.param held={periods}
+.csparam stop={20u + held*100u}
 
 vinp inp_s 0 sin({vdd/2 + centre} {tone_peak} 10k 0 0 0)
 vinn inn_s 0 sin({vdd/2 + centre} {-tone_peak} 10k 0 0 0)
@@ -31,8 +35,7 @@ lout_3 out_f2 out_filtered 2.941m
 cout_4 out_filtered 0 1.218n
 rout_load out_filtered 0 1k
 
-* the tone is held for two periods after 20 us of settling, or one with its centre moved; gain comes
-* from every whole period, THD from the last
+* gain comes from every whole period, THD from the last
 .control
 set wr_singlescale
 set wr_vecnames
@@ -40,4 +43,7 @@ save v(in_filtered) v(out_filtered)
 tran 5n $&stop 0 2n
 wrdata tone.txt v(in_filtered) v(out_filtered)
 .endc
+
+* largest terminal voltages of the last analysis against the kit's ratings
+.include ../build/rating.spice
 .end

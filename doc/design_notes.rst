@@ -101,11 +101,12 @@ and the two inverters after it then need VBAT above theirs. HOLD stayed below 0.
 reached 1.15 V. At ff_hot the driver's own gates already worked at about 0.8 V, and side p's level
 shifter, started leaning to the high side, turned its PMOS on from 4.5 to 5.1 us at a VBAT of
 0.9 to 1.1 V, which put 12 mA into the speaker's inductance. The pull-up is now a 1.5 Mohm
-res_xhigh_po, which has no threshold, so held follows VBAT from the first tens of millivolts and
-HOLD is asserted by a VBAT of 0.8 V. The load current before switching is now 0.18 to 0.39 mA
-over the three sequences at tt, ss_cold and ff_hot, the release still falls at a VDD of 1.31 to
-1.42 V, and the supervisor draws 2.1 to 2.9 uA from VBAT once released (startup and supervisor
-benches at the three corners).
+res_high_po of 0.35 by 1,500 um, which has no threshold, so held follows VBAT from the first tens
+of millivolts and HOLD is asserted by a VBAT of 0.8 V. (It was first a res_xhigh_po, which loses
+its temperature coefficient in ngspice.) The release falls at a VDD of 1.31 to 1.42 V, and the
+supervisor draws 2.2 to 2.6 uA from VBAT once released (supervisor block bench at tt, ss_cold and
+ff_hot on commit 81a12a4). On the package, the load current before switching is 0.27 to 0.30 mA
+over the three sequences at tt (``signoff sim signoff/samtern.toml startup --corner tt``).
 
 Spurious latch flips in the simulator
 -------------------------------------
@@ -469,6 +470,14 @@ bench gives a delay of 3.3 and 4.4 ns (2.4 and 3.3 ns before) and 5.3 and 7.1 ns
 tt, 6.3 and 8.5 ns at ss_cold and 4.6 and 5.9 ns at ff_hot. The idle battery current at tt rose
 to 1.00 mA, 0.36 mA of it at the battery pin. The load still locks free loops whose frequencies
 differ by less than a few tenths of a percent, which is the bound that remains.
+
+On the package the drift at ff_hot is 25.6 degrees (idle bench with ``--at coupling=0``, ff_hot),
+against 28.5 on the ideal board, and the paths were tried again on scratch copies of that run. With
+each output taking its own half of the speaker to a stiff VBAT/2 instead of the other output, the
+drift fell to 1.97 degrees, and with the bridge back at 19.2 and 6.4 mm it rose to 39.0 degrees.
+The supply and ground wires therefore add no coupling that shows, the shared speaker through the
+switches' on-resistance is the path that remains, and the doubled bridge is still what the figure
+needs.
 
 Simulating the drawn core
 -------------------------
@@ -943,6 +952,97 @@ model, logic and flow benches and their faults added, passed on a clean clone of
 record in the CI run of commit 79f3720, so with the tone's record put back CI needs about 365
 CPU-minutes. That is twice the 180 CPU-minutes, so CI time stays on the open list after three
 attempts (device bypass and the first shortened records, four runs at once, and these records).
+
+The package and its decoupling
+------------------------------
+
+The benches first tied PGND and VSS to one ideal node and put the battery's 1 uF on the die. With
+a bond wire of 1 nH and 50 mOhm on each pin and no decoupling on the die, a copy of the idle bench
+at tt and 3.6 V gave the die's VBAT to PGND swinging between 2.39 and 4.61 V over 8 us, PGND
+against VSS between -0.52 and +0.61 V, and the bridge's source-gate voltage at 4.46 V, because
+each edge draws the bridge's gate and output charge through the wires. The package of
+benches/board.spice is now four wires in parallel for VBAT and four for PGND, one each for VDD18
+and VSS, PGND and VSS meeting only on the board, and the 1 uF on the board side. Each bridge side
+has 510 pF of thick-oxide MOS capacitance between VBAT and PGND (0.17 mm2 at 10 um fingers) in
+series with 1 ohm of poly, and the control rail has 500 pF of thin oxide in series with 1.5 ohm
+(the decap cell). The two grounds share the p-substrate under the core and the bridge, and
+samtern.spice models it as 100 ohm between VSS and PGND.
+
+The resistors are there because the wires and the decoupling ring. Four wires of 0.25 nH against
+about 1 nF resonate near 225 MHz, and two wires of 1 nH against the control rail's capacitance near
+500 MHz. An undamped ring sets ngspice's step for a whole record, and with a single wire a run of
+this kind at 4.8 V did not finish in 30 minutes. The kit's MOS model is quasi-static and leaves out
+the capacitor's own channel resistance (0.1 to 0.3 ohm at 10 um fingers), so the damping is drawn.
+Without the substrate resistance, VSS rang against the board near 7 GHz at every output edge, through
+the wire and about a picofarad of coupling from the outputs, which no real die shows.
+
+Scratch copies of the idle bench at tt (38 us, ``signoff sim`` of configurations under build/
+that are not part of the project) counted the time points that each part costs: 25,735 with the
+ideal board, 31,794 with the package and decoupling but no substrate resistance, 28,500 with the
+package as it stands (the idle bench itself). With the package, the die's VBAT to PGND stays within
+3.35 to 3.82 V at 3.6 V and PGND moves against VSS by -0.11 to +0.16 V at the output edges, and
+VDD18 to VSS within 10 mV of its pin.
+
+Device ratings at 4.8 V
+-----------------------
+
+benches/rating.py writes, from the cells, a probe of every transistor outside the drawn core for
+the battery and tone benches. At the end of the deck it prints the largest gate-to-source,
+gate-to-drain and drain-to-source voltage of the g5v0d10v5 devices, the largest voltage between
+any two terminals of a 1.8 V device (with the die's VDD18 to VSS for the core, whose nets all run
+between those rails), and the least margin to the kit's operating limits. The kit rates a
+g5v0d10v5 device for 5.5 V from gate to source and for 10.5 V from drain to source with its gate
+at the source (*SKY130 device details*, 5.0V/10.5V NMOS FET, operating voltages). A diffusion may
+therefore sit up to 10.5 V beyond the gate in the polarity that forms no channel, and the gate at
+most 5.5 V beyond either diffusion in the polarity that does.
+
+Four devices missed those limits on the package at 4.8 V (battery bench at ss_cold and ff_hot,
+and a scratch copy of the tone bench held for 80 us at the three corners):
+
+- The level shifter's pull-downs kicked their drains about 0.6 V below PGND through their overlap
+  when in_bar fell, which put 5.55 V from source to gate on the cross-coupled PMOS at ss_cold.
+  40 fF on lsq and on lsqb now hold them within 0.2 V of the rails.
+- The same overlap kicked in_bar and in_buffered past the 1.8 V rails when the level shifter
+  switched. 20 fF on each holds them.
+- The sense stage's Schmitt trigger took its stack nodes 0.15 V above VDD18 when drain rose through
+  the input devices' overlap (1.952 V at tt). 20 fF on each stack node holds them.
+- The sense stage's thick gate followed OUTP through its 10 ns filter to within a diode of VBAT's
+  overshoot (5.27 V at tt). A 160 k leg to VSS makes the filter a divider of 0.8.
+
+The gate-to-drain voltage of the bridge's NMOS reaches 5.9 V while the load current freewheels
+through the PMOS's body diode in the dead time, which the drain's 10.5 V rating covers. The least
+margin is now 15 mV, at ff_hot on a 1.8 V inverter of the driver's input, where VDD18 is 1.89 V.
+
+The input common mode
+---------------------
+
+A source whose common mode sits off VDD18/2 puts (V_CM - VREF)/R_I into both summing nodes, and
+0.2 V moved both outputs' idle duty by about 11 % at 3.6 V. The 10 kHz tone at 0.1 W then had
+1.26 % THD at tt and 2.45 % at ss_cold with both inputs 0.2 V above VDD18/2, and 1.34 % at tt 0.2 V
+below, against 0.25 and 0.36 % centred. Each side's reference now takes 50 k from each input pin
+beside its two 20 k legs, so that it moves by 2/7 of the common mode's error. Since 1/R_I is 2/7 of
+1/R_I + 1/R_F + 1/R_T, the common-mode current into the summing node is then cancelled at any VBAT,
+and a differential input leaves the references where they are. A DC run with both inputs 0.2 V up
+gave both references at 0.957143 V, 0.9 V plus 2/7 of 0.2 V. The tone's THD at tt is 0.233 % at
+-0.2 V and 0.232 % at +0.2 V, against 0.226 % centred, and 0.331 % at ss_cold at +0.2 V (tone
+bench on the drawn core, ``--at centre=...``, on commit 4614fd5's tree). Each input pin now sees
+about 15.4 k for a differential signal, so the gain behind the bench's 100 ohm is 0.035 dB lower.
+
+The references' source resistance falls from 10 k to 7.1 k, and the model's SNR at tt rose from
+90.6 to 91.1 dB. The input pair now sits up to 57 mV above VDD18/2 at the end of the range. SYNC_OFF
+also has a weak pull-down of 0.42 by 16 um, because the kit's ss model fails its parameter check for
+that width from 19 um up.
+
+Measurement of the idle figures
+-------------------------------
+
+idle_figures returned NaN for a run that did not switch, and shift_percent took Python's max(),
+which drops a NaN that is not the first value, so a battery record in which 4.8 V never switched
+gave a frequency shift of 0.57 % and passed. Every figure of benches/measure.py must now be finite,
+or the script exits non-zero with the reason. The skew read rising edges only, from each OUTP edge
+to the nearest OUTM edge, so extra OUTM edges passed, and the falling skew was the larger in 13 of
+20 mismatch samples. skew_deg now pairs the edges of each kind one to one within the last periods
+and gives 180 degrees when the two outputs do not have the same number of edges of each kind.
 
 Test-mode logic
 ---------------

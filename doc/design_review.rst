@@ -224,3 +224,122 @@ The reviewer found the rest sound: the compensation of VC's path to within 2 % a
 corners, the added ramp delay of 3.9 ns against 3.1, K at the switching frequency within 2 % of
 its DC value, locking up to 94 mV of window difference, the frequency with SYNC_OFF high, and
 comparator_low's headroom at 1.71 V.
+
+Review of the drawn core, the model and the logic, and of the level-switched coupling plan
+-----------------------------------------------------------------------------------------
+
+The drawn core, the model, the layout, the logic and the documents were read at commit 6a8a8a9,
+and the plan's new sections against the specification, as recorded in the same document (findings
+17 to 36). The package, the measurement holes, the input common mode and the smaller items are
+done. The rest stands on the pending list under the keys named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Finding
+     - Status
+   * - 17
+     - Comparators at 26.3 and 17.9 ns on the drawn core, offset sigma 7.6 and 9.9 mV.
+     - Open (comparator_delay).
+   * - 18
+     - The skew's mismatch tail reaches 9.36 degrees at tt and 11.1 at ss_cold and 2.7 V.
+     - Open (skew_tail).
+   * - 19
+     - The model's idle-pattern noise cannot fail.
+     - Open (model_idle_noise).
+   * - 20
+     - The model's op-amp is one pole; a missing net counts as 0 F; unit counts typed in.
+     - Open (model_opamp). The references' mismatch is now computed from the cell's netlist.
+   * - 21
+     - layout/reduce.py drops the dummies and grounds the couplings between the sides; R_T one
+       unit a side, off the axis.
+     - Open (reduced_netlist).
+   * - 22
+     - The 10 kHz tone at 0.1 W with both inputs 0.2 V off VDD18/2 has 1.26 to 2.45 % THD.
+     - Fixed. Each side's reference takes 50 k from each input pin and follows the input common
+       mode by 2/7 (design notes, The input common mode). input_common_mode holds the tone's THD at
+       tt at both ends of VDD18/2 plus or minus 0.2 V.
+   * - 23
+     - The reset test sees only TDO and the count, and ``make logic`` exits 0 on failed checks.
+     - Open (reset_registers).
+   * - 24
+     - The datasheet quotes the six CI samples; the design notes read as a log.
+     - Open (datasheet_mismatch).
+   * - 25
+     - The core has 0.163 mm2 of empty area.
+     - Open (core_area), for when the power stage is drawn.
+   * - 26 to 31
+     - The level-switched zero, the AUTO mode, the hold and the level detector of the plan.
+     - Not built (level_detector, level_hold, auto_mode).
+   * - 32, 33
+     - comparator_high's wiring and the offsets that set the skew.
+     - Open with 17 and 18.
+   * - 34
+     - A battery record in which 4.8 V never switches passes; the skew reads rising edges only.
+     - Fixed. Every figure of benches/measure.py must be finite, and skew_deg pairs rising and
+       falling edges one to one and reads 180 degrees on unequal counts (tests in
+       tests/test_measure.py).
+   * - 35
+     - No package: PGND and VSS one node, the 1 uF on the die, no decoupling of the IP's own.
+     - Fixed. Every whole-circuit bench runs on the package of benches/board.spice with the
+       bridges' and the control rail's damped decoupling (design notes, The package and its
+       decoupling). rating_idle and rating_tone hold every transistor outside the core, and the
+       core's rail, within the kit's limits at 4.8 V at every corner. free_loops was rerun on the
+       package (design notes, Loops coupled with SYNC_OFF high).
+   * - 36
+     - res_xhigh_po in the supervisor, SYNC_OFF floating when open, size reasons missing, no wire
+       estimate from the core to the drivers.
+     - Fixed. res_high_po, a weak pull-down on SYNC_OFF in the window cell, a reason beside every
+       driver, supervisor and sense device, and 100 fF on QP and on QM.
+
+Review of the references that follow the input common mode and of the on-die decoupling
+---------------------------------------------------------------------------------------
+
+A reviewer with only the specification, the plan and the change (the references' 50 k legs from
+both input pins, the package with the bridges' and the control rail's decoupling, the pull-down on
+SYNC_OFF) worked it through by hand and in short ngspice runs on kit parts of its own. Nothing was
+run on the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - No.
+     - Failing case
+     - Severity
+     - Status
+   * - R8
+     - The summing node follows the common mode, 57 mV above VDD18/2 at the range's end. At ss,
+       -20 C and 1.71 V a 3,000 um2 lvt pair of L 5.5 um or more leaves its tail out of saturation.
+     - serious for a long pair
+     - The pair is 3,000 by 1.5 um, short enough (reviewer's runs: 0.18 V for the tail at W/L 1000/3).
+       The tone at ss_cold with the inputs 0.2 V up gives 0.331 % THD on the drawn core.
+   * - R9
+     - The noise budget leaves out the references, which reach the output with the same gain of 7.
+     - minor
+     - Counted by the model's .noise runs, which include each reference with its pin legs
+       (snr, 91.1 dB at tt). snr_stretch stays out of reach with resistive references.
+   * - R10
+     - 50 pF with 1 ohm on the control rail leaves a ring with a Q of about 5.7 against the two
+       bond wires.
+     - minor
+     - Fixed. 500 pF with 1.5 ohm (decap cell).
+   * - R11
+     - The MOS decoupling's channel resistance is missing from the model.
+     - minor
+     - The fingers are 10 um, where the channel adds 0.1 to 0.3 ohm beside the 1 ohm drawn in
+       poly, and the damping is the poly's.
+   * - R12
+     - A pull-down of 0.42 by 20 um fails the kit's ss parameter check.
+     - minor
+     - Fixed. 0.42 by 16 um, which converges at ss_cold.
+
+The reviewer found sound the 2/7, the cancellation at any VBAT, the input resistance of 15.4 k per
+pin for a differential signal, the mismatch of the new legs (0.054 % sigma of duty for 0.2 V of
+common mode), the coupling of the free loops through the new legs with the inputs driven, the
+package's resonance near 225 MHz with a Q of about 2.2, the decoupling's 505 to 510 pF over the
+corners, the start-up with VDD18 absent, and the pull-down's glitch immunity. It found that a bare
+limit of 5.5 V on the gate-to-drain voltage would flag the freewheeling bridge falsely, and the
+rating figures judge the gate against 5.5 V only in the polarity that forms a channel.

@@ -24,7 +24,7 @@ $(COSIM): rtl/test_mode.sv rtl/test_mode_cosim.sv
 	cd build/cosim && ngspice vlnggen -- -sv --top-module test_mode_cosim test_mode_cosim.v ../../rtl/test_mode.sv > vlnggen.log 2>&1
 	test -f $@
 
-# the device-rating probes that the battery and tone benches include
+# the device-rating probes that the battery and rating benches include
 rating: build/rating.spice
 
 build/rating.spice: benches/rating.py $(wildcard cells/*.spice)
@@ -36,11 +36,12 @@ tables: setup
 idle: setup cosim extract
 	signoff sim signoff/samtern.toml idle --corner $(CORNER) --at coupling=1 --samples 0
 
-# Both configurations run at once, the core's on one core and the whole circuit's on four. On this
-# machine an idle run took 274 s alone, 313 to 369 s among four and 781 s among eight, and with eight
-# at once five runs passed signoff's 30 minutes a run (design notes, Simulation time of CI).
+# Both configurations run at once, the core's on one core and the whole circuit's on seven. On the
+# slowest machine of this kind that has run CI, eight runs at once finished in 4,499 s against 5,449 s
+# with five, but some tone and testmode runs then passed signoff's 30 minutes a run, so those benches
+# are allowed 60 (design notes, Simulation time of CI).
 SIGNOFF_JOBS_core := 1
-SIGNOFF_JOBS_samtern := 4
+SIGNOFF_JOBS_samtern := 7
 
 test: setup cosim extract rating
 	$(PYTHON) -m pytest -q tests

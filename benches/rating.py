@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes build/rating.spice, the probes of the device ratings that the battery and tone benches include.
+"""Writes build/rating.spice, the probes of the device ratings that the battery and rating benches include.
 
 Every transistor of the IP outside the drawn core is found in its cell, with its terminals named as
 the benches' netlist names them. The file saves those nets and, after the deck's own analysis, prints

@@ -44,6 +44,4 @@ tran 5n $&stop 0 2n
 wrdata tone.txt v(in_filtered) v(out_filtered)
 .endc
 
-* largest terminal voltages of the last analysis against the kit's ratings
-.include ../build/rating.spice
 .end

@@ -953,6 +953,19 @@ record in the CI run of commit 79f3720, so with the tone's record put back CI ne
 CPU-minutes. That is twice the 180 CPU-minutes, so CI time stays on the open list after three
 attempts (device bypass and the first shortened records, four runs at once, and these records).
 
+The package, the rating probes and the five tone runs of the rows on the ratings and on the input
+common mode made the whole-circuit runs dearer again. The CI run of commit 8d3cbd5 passed on a clean
+clone of a machine of this kind with an 8-core AMD EPYC, in 3,471 s for the test command and 209
+CPU-minutes, with four runs of the whole circuit at once beside the core's one. There the idle runs
+took 113 to 238 s, the testmode runs 436 to 749 s and the tone runs 336 to 700 s, about 2.3 times
+faster than the same benches in the CI run of commit 79f3720, so the machine that ran that commit
+would have needed about 130 minutes, over CI's 120. On that machine eight runs at once had finished
+CI in 4,499 s against 5,449 s with five (commits c46b58d and 79f3720), and had failed only because
+some tone and testmode runs passed signoff's 30 minutes a run. ``make test`` therefore runs seven
+whole-circuit runs at once beside the core's, and the tone and testmode benches are allowed 60
+minutes a run. The tone at 4.8 V of the rating row is a bench of its own (rating), held for 80 us,
+which covers a crest of the speaker current in each direction, instead of a tone period of 120 us.
+
 The package and its decoupling
 ------------------------------
 
@@ -987,7 +1000,7 @@ Device ratings at 4.8 V
 -----------------------
 
 benches/rating.py writes, from the cells, a probe of every transistor outside the drawn core for
-the battery and tone benches. At the end of the deck it prints the largest gate-to-source,
+the battery and rating benches. At the end of the deck it prints the largest gate-to-source,
 gate-to-drain and drain-to-source voltage of the g5v0d10v5 devices, the largest voltage between
 any two terminals of a 1.8 V device (with the die's VDD18 to VSS for the core, whose nets all run
 between those rails), and the least margin to the kit's operating limits. The kit rates a
@@ -1023,10 +1036,12 @@ below, against 0.25 and 0.36 % centred. Each side's reference now takes 50 k fro
 beside its two 20 k legs, so that it moves by 2/7 of the common mode's error. Since 1/R_I is 2/7 of
 1/R_I + 1/R_F + 1/R_T, the common-mode current into the summing node is then cancelled at any VBAT,
 and a differential input leaves the references where they are. A DC run with both inputs 0.2 V up
-gave both references at 0.957143 V, 0.9 V plus 2/7 of 0.2 V. The tone's THD at tt is 0.233 % at
--0.2 V and 0.232 % at +0.2 V, against 0.226 % centred, and 0.331 % at ss_cold at +0.2 V (tone
-bench on the drawn core, ``--at centre=...``, on commit 4614fd5's tree). Each input pin now sees
-about 15.4 k for a differential signal, so the gain behind the bench's 100 ohm is 0.035 dB lower.
+gave both references at 0.957143 V, 0.9 V plus 2/7 of 0.2 V. On the drawn core and the ideal
+board of commit 4614fd5 the tone's THD at tt was 0.233 % at -0.2 V and 0.232 % at +0.2 V, against
+0.226 % centred, and 0.331 % at ss_cold at +0.2 V. On the package it is 0.231 and 0.230 % at tt
+(tone bench, ``--at centre=-0.2,0.2 --at periods=1``, commit 8d3cbd5's tree). Each input pin now
+sees about 15.4 k for a differential signal, so the gain behind the bench's 100 ohm is 0.035 dB
+lower.
 
 The references' source resistance falls from 10 k to 7.1 k, and the model's SNR at tt rose from
 90.6 to 91.1 dB. The input pair now sits up to 57 mV above VDD18/2 at the end of the range. SYNC_OFF

@@ -58,7 +58,8 @@ Ports
      - Description
    * - INP, INN
      - analog in
-     - differential input, common mode VDD18/2, 40 k to each summing node
+     - differential input, common mode VDD18/2 plus or minus 0.2 V, 40 k to a summing node and
+       50 k to each integrator reference, about 15.4 k per pin for a differential signal
    * - OUTP, OUTM
      - power out
      - bridge outputs to the speaker
@@ -73,7 +74,8 @@ Ports
      - 10 uA reference current into the IP
    * - SYNC_OFF
      - static logic in
-     - high disables the coupling
+     - high disables the coupling; a weak pull-down (3.6 uA at tt when driven high) keeps an
+       open pin low, with the coupling on
    * - TEST, TCK
      - logic in
      - test enable, 1 MHz tester clock
@@ -101,6 +103,11 @@ Operating conditions
      - 8 ohm in series with 50 uH
    * - TCK
      - 1 MHz
+   * - Input common mode
+     - VDD18/2 plus or minus 0.2 V
+   * - Package
+     - four bond wires each for VBAT and PGND, one each for VDD18 and VSS, about 1 nH and 50 mOhm
+       each; PGND and VSS joined on the board; 1 uF of 10 mOhm at the battery pins
 
 Electrical characteristics
 --------------------------

@@ -315,7 +315,8 @@ run on the whole circuit.
        -20 C and 1.71 V a 3,000 um2 lvt pair of L 5.5 um or more leaves its tail out of saturation.
      - serious for a long pair
      - The pair is 3,000 by 1.5 um, short enough (reviewer's runs: 0.18 V for the tail at W/L 1000/3).
-       The tone at ss_cold with the inputs 0.2 V up gives 0.331 % THD on the drawn core.
+       The tone at ss_cold with the inputs 0.2 V up gave 0.331 % THD on the drawn core (ideal board,
+       commit 4614fd5).
    * - R9
      - The noise budget leaves out the references, which reach the output with the same gain of 7.
      - minor

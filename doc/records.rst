@@ -318,3 +318,51 @@ took 89 minutes, with other runs at once. THD+N counts every bin from the second
 
 The model gives 0.0071 % THD+N at the same conditions (design notes, Behavioural model of the
 whole circuit).
+
+The package, the ratings and the free loops
+-------------------------------------------
+
+These runs were made while the package, the decoupling, the rating probes and the references that
+follow the input common mode were built, on the trees between commits 6a8a8a9 and 8d3cbd5, each
+with ``signoff sim`` at one corner. The scratch configurations and decks under build/scratch (copies
+of the idle and tone benches with one condition changed) are not part of the project. None of
+these runs had mismatch. The records above (crossings, mismatch, recovery, idle noise and the 1 kHz
+tone) were made before the package and were not made again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - idle copy, 8 us at tt and 3.6 V, one bond wire a pin, no decoupling
+     - die VBAT to PGND 2.39 to 4.61 V, PGND against VSS -0.52 to +0.61 V, bridge source to gate
+       4.46 V
+   * - idle copy, 38 us at tt, time points
+     - 25,735 with the ideal board, 31,794 with the package and no substrate resistance, 28,500 as
+       built (the idle bench)
+   * - idle bench at tt, coupling 1 and 0, commit 8d3cbd5's tree
+     - 348.37 kHz, skew 1.11 degrees, ripple 0.26 mA, battery current 1.016 mA; drift with coupling
+       off 20.25 degrees
+   * - idle bench at ff_hot, coupling 0, on the package
+     - drift 25.6 degrees; 1.97 with each output loaded by its own half of the speaker to a stiff
+       VBAT/2; 39.0 with the bridge at 19.2 and 6.4 mm
+   * - battery bench at ss_cold and ff_hot, rating figures of its 4.8 V run, before the fixes
+     - margin -0.050 V at ss_cold (5.55 V from source to gate on the level shifter's PMOS) and
+       +0.015 V at ff_hot
+   * - tone copy held for 80 us at 4.8 V, tt, before the fixes
+     - margin -0.002 V (1.952 V on the sense stage's Schmitt trigger)
+   * - the same runs with the fixes (design notes, Device ratings at 4.8 V)
+     - margin 0.172 V at ss_cold and 0.015 V at ff_hot in the battery bench, 0.109, 0.182 and
+       0.025 V at tt, ss_cold and ff_hot in the tone copy
+   * - tone bench at tt, 4.8 V, one period (``--at vbat=4.8 --at periods=1``)
+     - margin 0.109 V, oxide 5.13 V, gate to drain 5.86 V, drain to source 5.87 V, 1.8 V devices
+       1.84 V; THD 0.228 %
+   * - tone bench at tt, inputs 0.2 V below and above VDD18/2, one period, before the fix, on the
+       schematic core
+     - THD 0.974 and 1.115 %
+   * - the same on the drawn core with the fix, commit 8d3cbd5's tree
+     - THD 0.231 and 0.230 %, gain 5.986 dB; on the ideal board of commit 4614fd5, 0.331 % at ss_cold
+       and +0.2 V
+   * - model bench at tt, commit 8d3cbd5's tree
+     - thdn 0.0069 %, snr 91.12 dB, efficiency 92.36 %, frequency error 2.13 %, comparator delay
+       22.4 and 15.2 ns

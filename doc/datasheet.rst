@@ -17,7 +17,8 @@ constant, not by the battery. The audio gain is 6 dB.
 .. image:: idle_waveforms.png
 
 Idle at 3.6 V and the typical corner: both outputs switch together, and the speaker current
-carries only the short steps of the skew between them (``make plots``).
+carries only the short steps of the skew between them (``make plots`` on commit 0608289, on the
+package).
 
 Functions and modes
 -------------------
@@ -109,14 +110,31 @@ Operating conditions
      - four bond wires each for VBAT and PGND, one each for VDD18 and VSS, about 1 nH and 50 mOhm
        each; PGND and VSS joined on the board; 1 uF of 10 mOhm at the battery pins
 
+Supplies and decoupling
+-----------------------
+
+The bridge draws its gate and output charge at every edge, and both sides switch together at idle.
+Each bridge side therefore carries 510 pF of thick-oxide decoupling between VBAT and PGND in series
+with 1 ohm, and the control rail 500 pF between VDD18 and VSS in series with 1.5 ohm, which damp
+the bond wires' ring near 225 MHz and 500 MHz. With four bond wires each for VBAT and PGND, the
+die's VBAT to PGND stays within 3.35 to 3.82 V at 3.6 V, PGND moves against VSS by -0.11 to
++0.16 V at the output edges, and VDD18 stays within 10 mV of its pin (idle bench at tt). PGND and
+VSS must be joined on the board only. At 4.8 V every transistor outside the modulator core, and the
+core's rail, stays within the kit's operating limits: the gates of the g5v0d10v5 devices within
+5.5 V of either diffusion where a channel forms, their drains within 10.5 V of their sources, and
+every 1.8 V device within 1.95 V (rating margin below). An output overshoots its rail by a body
+diode while the load current freewheels in the dead time, which puts up to 5.9 V from the bridge's
+drain to the gate of the switch that is off.
+
 Electrical characteristics
 --------------------------
 
-At VBAT = 3.6 V, coupling on, unless noted. The corners are tt (27 C, 1.8 V), ss_cold (ss, -20 C,
-1.71 V, passives high) and ff_hot (ff, 85 C, 1.89 V, passives low). The source says where each
-figure comes from: the extracted core is the drawn modulator core, extracted and simulated with
-the schematics of the bias, supervisor, drivers, bridge and sense stage; the model is the
-behavioural model characterised from block runs at the corner.
+At VBAT = 3.6 V, coupling on, on the package, unless noted. The corners are tt (27 C, 1.8 V),
+ss_cold (ss, -20 C, 1.71 V, passives high) and ff_hot (ff, 85 C, 1.89 V, passives low). The source
+says where each figure comes from: the extracted core is the drawn modulator core, extracted and
+simulated with the schematics of the bias, supervisor, drivers, bridge, sense stage and decoupling;
+the model is the behavioural model characterised from block runs at the corner. The figures marked
+ideal supplies were made before the package.
 
 .. list-table::
    :header-rows: 1
@@ -128,92 +146,107 @@ behavioural model characterised from block runs at the corner.
      - Source and run
    * - Idle switching frequency
      - coupling on and off
-     - 348.7 kHz
-     - 290.2 to 430.8 kHz
-     - extracted core, CI run of commit abd9efd
+     - 348.4 kHz
+     - 289.5 to 429.8 kHz
+     - extracted core, CI run of commit 0608289
    * - Idle frequency shift
      - VBAT 2.7 to 4.8 V
-     - 0.70 %
-     - at most 0.83 %
-     - extracted core, CI run of commit abd9efd
+     - 0.73 %
+     - at most 0.73 %
+     - extracted core, CI run of commit 0608289
    * - Idle battery current
      - VBAT pin and VDD18 rail
-     - 1.009 mA (0.365 and 0.644)
+     - 1.016 mA
      -
-     - extracted core, CI run of commit abd9efd
+     - extracted core, CI run of commit 0608289
    * - Idle ripple current, RMS
-     - six mismatch samples
-     - at most 0.85 mA
+     - six mismatch samples at tt
+     - 0.48 to 2.22 mA
      -
-     - extracted core, CI run of commit abd9efd
+     - extracted core, CI run of commit 0608289
    * - Idle edge skew
-     -
-     - 0.69 degrees
-     - at most 2.35 degrees
-     - extracted core, CI run of commit abd9efd
+     - rising and falling edges
+     - 1.11 degrees
+     - at most 2.06 degrees
+     - extracted core, CI run of commit 0608289
    * - Output offset, untrimmed
-     - six mismatch samples
-     - -2.71 to 3.72 mV
+     - six mismatch samples at tt
+     - -5.14 to 6.65 mV
      -
-     - extracted core, CI run of commit abd9efd
+     - extracted core, CI run of commit 0608289
    * - Idle noise across the speaker
-     - 3 to 20 kHz
+     - 3 to 20 kHz, ideal supplies
      - 2.29 uV
      - 0.34 to 8.54 uV over six mismatch samples
      - extracted core, ``make idlenoise`` on commit 856649a
    * - Gain
      - 10 kHz, 0.1 W level
-     - 6.02 dB
-     - 6.01 to 6.03 dB
-     - extracted core, CI run of commit 79f3720
+     - 5.99 dB
+     - 5.97 to 6.00 dB
+     - extracted core, CI run of commit 0608289
    * - THD
      - 10 kHz, 0.1 W, last period
-     - 0.25 %
-     - 0.17 to 0.36 %
-     - extracted core, CI run of commit 79f3720
+     - 0.232 %
+     - 0.151 to 0.328 %
+     - extracted core, CI run of commit 0608289
+   * - THD with the inputs off centre
+     - 10 kHz, 0.1 W, VDD18/2 plus or minus 0.2 V
+     - 0.230 to 0.231 %
+     -
+     - extracted core, CI run of commit 0608289
+   * - Input resistance
+     - each pin, differential signal
+     - 15.4 k
+     -
+     - design value of the window network
    * - Start-up time
      - from the last supply or the bias, three sequences
      -
-     - at most 0.51 us
-     - extracted core, CI run of commit abd9efd
+     - at most 0.59 us
+     - extracted core, CI run of commit 0608289
    * - Load current before switching
      - three start-up sequences
      -
-     - at most 0.39 mA
-     - extracted core, CI run of commit abd9efd
+     - at most 0.30 mA
+     - extracted core, CI run of commit 0608289
    * - Recovery after clipping
-     - 200 us of an input beyond full scale
+     - 200 us of an input beyond full scale, ideal supplies
      - 16.6 us
      - 14.0 us at ss_cold
      - extracted core, ``make recovery`` on commit ddb2f18
    * - Test-mode count error
      - against the frequency times 128 us, coupling on and off
      -
-     - at most 0.39 counts
-     - extracted core with the logic, CI run of commit abd9efd
+     - at most 0.64 counts
+     - extracted core with the logic, CI run of commit 0608289
+   * - Rating margin
+     - VBAT 4.8 V, idle and 0.1 W tone
+     - 0.109 V (tone, tt)
+     - at least 0.021 V
+     - extracted core, CI run of commit 0608289
    * - THD+N
      - 1 kHz, 0.1 W, 20 Hz to 20 kHz
-     - 0.0071 %
-     - at most 0.0078 %
-     - model, CI run of commit abd9efd
+     - 0.0069 %
+     - at most 0.0076 %
+     - model, CI run of commit 0608289
    * - THD+N
-     - 1 kHz, 0.1 W, 20 Hz to 20 kHz
+     - 1 kHz, 0.1 W, 20 Hz to 20 kHz, ideal supplies
      - 0.0044 %
      -
      - extracted core, ``make thd1k`` on commit 187fe39
    * - SNR, unweighted
      - 20 Hz to 20 kHz, against 1 Vrms
-     - 90.6 dB
-     - at least 90.1 dB
-     - model, noise estimated from .noise, CI run of commit abd9efd
+     - 91.1 dB
+     - at least 90.5 dB
+     - model, noise estimated from .noise, CI run of commit 0608289
    * - Efficiency
      - 0.1 W, both supplies counted
      - 92.4 %
-     - at least 91.7 %
-     - model, CI run of commit abd9efd
+     - at least 91.6 %
+     - model, CI run of commit 0608289
    * - Area of the modulator core
      -
-     - 0.569 mm²
+     - 0.570 mm²
      -
      - drawn core, signoff/core.toml
 
@@ -257,20 +290,21 @@ holds at 255. TEST low holds every flip-flop in reset with TDO low.
 
 .. image:: tone_spectrum.png
 
-Harmonics of the 10 kHz tone at the 0.1 W level, at tt on the extracted core (``make plots``).
+Harmonics of the 10 kHz tone at the 0.1 W level, at tt on the extracted core (``make plots`` on commit 0608289).
 
 .. image:: thdn_level.png
 
 THD+N at 1 kHz over 20 Hz to 20 kHz against output power, from the model characterised at tt, at
-2.7, 3.6 and 4.8 V, with the on-resistance of 3.6 V at every battery voltage (``make plots``).
+2.7, 3.6 and 4.8 V, with the on-resistance of 3.6 V at every battery voltage (``make plots`` on commit 0608289).
 Below 0.1 W the figure follows the noise floor of about 29 uV, and at 2.7 V the output clips at
 0.4 W.
 
 Limitations
 -----------
 
-With SYNC_OFF high the skew between the free loops drifts by up to 28.5 degrees over 60 us at
-ff_hot, beyond the 20 degrees that the project holds, and at five of seven crossings of the
-specification's ranges. At a modulation of 0.85 the integrator outputs reach the op-amps' rails
-at every corner, so the op-amps leave their linear range at the rated output. Both stand on the
-open list with their best figures.
+With SYNC_OFF high the skew between the free loops drifts by up to 21.4 degrees over 60 us at
+ff_hot on the package, beyond the 20 degrees that the project holds, because each side's period
+depends on the current that the other side drives through the shared speaker and the switches'
+on-resistance. At a modulation of 0.85 the integrator outputs reach the op-amps' rails at every
+corner, so the op-amps leave their linear range at the rated output. Both stand on the open list
+with their best figures.

@@ -621,8 +621,9 @@ XP's 17.8 fF to VTM is almost all the capacitor between them in the replica divi
 between its plates beside the device. UP's and UM's couplings to THH and THL, 3.9 and 4.1 fF,
 lie mostly inside their comparators, whose inputs they are.
 
-Each integrator's reference is now three strings of three 20 k units a leg, still 20 k a leg and
-a 10 k source, so that VREFP and VREFM match as nine units a leg. Each string's units lie side by
+Each integrator's reference is three strings of three 20 k units a leg, still 20 k a leg, so that
+VREFP and VREFM match as nine units a leg. (Its pin legs of 50 k, which make the source 7.1 k, came
+later, in The input common mode below.) Each string's units lie side by
 side. In the left half side p's two upper strings lie next to the trunks and its lower string
 outermost, with side m's three strings between, so that the centroids of side p's two legs, and
 by the mirror side m's, lie a third of a string apart.
@@ -677,8 +678,9 @@ final one and 12.2 on the schematic. That row stays on the open list.
 
 The stability bench on the extracted window and op-amp blocks gives 50.6 degrees on both
 integrator loops and 60.7 on the midpoint loop at tt, and 49.0 and 58.7 at ff_hot, against 50.1
-and 48.5 before. The core is 585 by 973 um, 0.569 mm² against 0.481 before, because the shared
-chains have a row of their own and the small capacitors a second row.
+and 48.5 before. The core grew from 0.481 mm² to 585 by 973 um, because the shared chains have a
+row of their own and the small capacitors a second row. With the references' pin legs it is 585 by
+974 um, 0.570 mm².
 
 Idle noise from the coupled edges
 ---------------------------------
@@ -965,6 +967,11 @@ some tone and testmode runs passed signoff's 30 minutes a run. ``make test`` the
 whole-circuit runs at once beside the core's, and the tone and testmode benches are allowed 60
 minutes a run. The tone at 4.8 V of the rating row is a bench of its own (rating), held for 80 us,
 which covers a crest of the speaker current in each direction, instead of a tone period of 120 us.
+The CI run of commit 0608289, with these two changes, passed on a clean clone of the same machine
+in 2,538 s and 236 CPU-minutes. Its tone runs took 707 to 806 s and its testmode runs 572 to 857 s,
+about 1.15 times as long as with four at once. On the slowest machine, scaled by 2.3 and by its
+measured gain from eight runs at once, the estimate is 95 to 110 minutes. CI time stays on the open
+list.
 
 The package and its decoupling
 ------------------------------
@@ -1044,7 +1051,8 @@ sees about 15.4 k for a differential signal, so the gain behind the bench's 100 
 lower.
 
 The references' source resistance falls from 10 k to 7.1 k, and the model's SNR at tt rose from
-90.6 to 91.1 dB. The input pair now sits up to 57 mV above VDD18/2 at the end of the range. SYNC_OFF
+90.6 to 91.1 dB. The integrator loops' phase margin at ff_hot fell from 48.95 to 46.9 degrees
+(stability bench, CI run of commit 0608289), against the 45 degree row. The input pair now sits up to 57 mV above VDD18/2 at the end of the range. SYNC_OFF
 also has a weak pull-down of 0.42 by 16 um, because the kit's ss model fails its parameter check for
 that width from 19 um up.
 

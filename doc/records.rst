@@ -363,6 +363,8 @@ tone) were made before the package and were not made again.
    * - the same on the drawn core with the fix, commit 8d3cbd5's tree
      - THD 0.231 and 0.230 %, gain 5.986 dB; on the ideal board of commit 4614fd5, 0.331 % at ss_cold
        and +0.2 V
+   * - rating bench at tt, 4.8 V, 80 us, commit 15c681b's tree
+     - margin 0.109 V, the same as the tone held for a period
    * - model bench at tt, commit 8d3cbd5's tree
      - thdn 0.0069 %, snr 91.12 dB, efficiency 92.36 %, frequency error 2.13 %, comparator delay
        22.4 and 15.2 ns

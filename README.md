@@ -26,67 +26,80 @@ tester clocks and reads the count out serially.
 
 ## Results
 
-The modulator core is drawn (layout/core.py, doc/core_layout.png) in 585 by 973 um, an area of
-0.569 mm2 (signoff/core.toml, core.area_um2), and passes DRC and LVS. Every whole-circuit bench
+The modulator core is drawn (layout/core.py, doc/core_layout.png) in 585 by 974 um, an area of
+0.570 mm2 (signoff/core.toml, core.area_um2), and passes DRC and LVS. Every whole-circuit bench
 simulates its extraction, reduced by `make extract`, with the schematics of the bias, supervisor,
-drivers, bridge and sense stage; `signoff` calls these figures "on the schematic", because those
-cells have no layout. The figures of that circuit at seven crossings of the specification's
-ranges, under 50 mismatch samples, after clipping and over a 400 us idle record are in
-doc/records.rst, each with the command and commit that made it.
+drivers, bridge, sense stage and control-rail decoupling; `signoff` calls these figures "on the
+schematic", because those cells have no layout. Every whole-circuit bench runs on the package of
+benches/board.spice: a bond wire of about 1 nH and 50 mOhm for each supply and ground pin, four for
+VBAT and four for PGND, with PGND and VSS joined only on the board and the battery's 1 uF on the
+board. The figures at seven crossings of the specification's ranges, under 50 mismatch samples,
+after clipping and over a 400 us idle record were made before the package, and are in
+doc/records.rst with the runs made on the package outside CI, each with its command and commit.
 
-### Extracted core, CI run of commit abd9efd
+### Extracted core on the package, CI run of commit 0608289
 
-Figures from the CI run of commit abd9efd (`bash .ci/run` on a clean clone, on this machine's 8
-cores), at tt, ss_cold (ss, -20 C, 1.71 V, passives high) and ff_hot (ff, 85 C, 1.89 V, passives
-low), at 3.6 V unless the row sweeps the battery. The idle ripple under mismatch comes from both
-configurations, and signoff/core.toml ended SIGNOFF PASS. Transistor figures are from the
-extracted core; the model's are from the behavioural model characterised at each corner in the
-same run. The tone rows come from the CI run of commit 79f3720, because the run of abd9efd held
-the tone for one period after settling, and the bench was then put back to the two periods that
-the specification asks for; the tone bench of the current tree is that of 79f3720.
+Figures from the CI run of commit 0608289 (`bash .ci/run` on a clean clone, on an 8-core AMD EPYC
+machine of this kind), at tt, ss_cold (ss, -20 C, 1.71 V, passives high) and ff_hot (ff, 85 C,
+1.89 V, passives low), at 3.6 V unless the row names another battery voltage. Transistor figures are
+from the extracted core; the model's are from the behavioural model characterised at each corner
+in the same run. signoff/core.toml ended SIGNOFF PASS and signoff/samtern.toml SIGNOFF OPEN, with
+every failure on the open list.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Idle switching frequency, coupling on and off | 260 to 480 kHz | 290.2 kHz (range 290.2 to 430.8) | ss_cold, coupling on | met |
-| Idle frequency shift, 2.7 to 4.8 V | at most 10 % | 0.83 % | ff_hot | met |
-| Idle load ripple, RMS, 6 mismatch samples | at most 5 mA | 0.85 mA | tt, sample 1 | met |
-| Idle battery current, VBAT pin and VDD18 rail | at most 2 mA | 1.009 mA (0.365 and 0.644) | tt | met |
-| Test-mode count error, coupling on and off | at most 2 counts | 0.39 | ss_cold, coupling on | met |
-| THD+N at 1 kHz, 0.1 W (model) | at most 0.1 % | 0.0078 % | ss_cold | met |
-| SNR, 20 Hz to 20 kHz, against 1 Vrms (model, noise estimated from .noise) | at least 88 dB | 90.06 dB | ff_hot | met |
-| SNR stretch (model) | at least 95 dB | 90.06 dB (91.03 at best) | ff_hot | missed, stretch |
-| Efficiency at 0.1 W (model) | at least 80 %, stretch | 91.69 % | ff_hot | met |
-| Model idle frequency against the transistors | at most 8 % | 2.80 % | ss_cold | met |
-| Gain at 10 kHz, 0.1 W level, in-phase component (CI run of commit 79f3720) | 5.5 to 6.5 dB | 6.01 to 6.03 dB | ff_hot, ss_cold | met |
-| Idle edge skew, coupling on | at most 10 degrees | 2.35 degrees | ff_hot | met |
-| THD of the 10 kHz tone, last period (CI run of commit 79f3720) | at most 1 % at tt | 0.25 % (0.36 at ss_cold, 0.17 at ff_hot) | tt | met |
-| Phase margin of every op-amp loop | at least 45 degrees | 48.95 degrees (least of 48.95 to 65.95) | ff_hot, integrator loop | met |
-| Start-up time, three sequences | at most 50 us | 0.51 us | ss_cold, bias late | met |
-| Load current before switching, three sequences | at most 10 mA | 0.39 mA | ss_cold, supplies together | met |
+| Idle switching frequency, coupling on and off | 260 to 480 kHz | 289.5 kHz (range 289.5 to 429.8) | ss_cold, coupling on | met |
+| Idle frequency shift, 2.7 to 4.8 V | at most 10 % | 0.73 % | tt | met |
+| Idle load ripple, RMS, 6 mismatch samples | at most 5 mA | 2.22 mA | tt, sample 2 | met |
+| Idle battery current, VBAT pin and VDD18 rail | at most 2 mA | 1.016 mA | tt | met |
+| Test-mode count error, coupling on and off | at most 2 counts | 0.64 | ss_cold, coupling on | met |
+| THD+N at 1 kHz, 0.1 W (model) | at most 0.1 % | 0.0076 % | ss_cold | met |
+| SNR, 20 Hz to 20 kHz, against 1 Vrms (model, noise estimated from .noise) | at least 88 dB | 90.52 dB | ff_hot | met |
+| SNR stretch (model) | at least 95 dB | 90.52 dB (91.54 at best) | ff_hot | missed, stretch |
+| Efficiency at 0.1 W (model) | at least 80 %, stretch | 91.62 % | ff_hot | met |
+| Model idle frequency against the transistors | at most 8 % | 2.95 % | ss_cold | met |
+| Gain at 10 kHz, 0.1 W level, in-phase component | 5.5 to 6.5 dB | 5.97 to 6.00 dB | ff_hot, ss_cold | met |
+| Idle edge skew, rising and falling edges, coupling on | at most 10 degrees | 2.06 degrees | ff_hot | met |
+| THD of the 10 kHz tone, last period | at most 1 % at tt | 0.232 % (0.151 to 0.328 over the corners) | tt | met |
+| Phase margin of every op-amp loop | at least 45 degrees | 46.9 degrees (least of 46.9 to 65.8) | ff_hot | met |
+| Start-up time, three sequences | at most 50 us | 0.59 us | ss_cold, bias late | met |
+| Load current before switching, three sequences | at most 10 mA | 0.30 mA | tt, supplies together | met |
 | Test-mode logic bench, 49 cases | no failed check | 0 | Icarus | met |
 | Unknown outputs after reset | none | 0 | Icarus | met |
 | Setup slack, slow and fast, 5 % derate | at least 0 ns | 19.12 ns | slow | met |
 | Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.157 ns | fast | met |
 | Router DRC violations of the routed logic | none | 0 | | met |
-| Output offset, untrimmed, 6 samples | reported | -2.71 to 3.72 mV | tt | measured |
-| Project's own: idle frequency and gain at tt | 260 to 480 kHz, 5.5 to 6.5 dB | 348.7 kHz, 6.02 dB | tt | met |
-| Project's own: coupling factor of each mixer | 0.095 to 0.105 | 0.1000 to 0.1020 | ss_cold, ff_hot | met |
-| Project's own: skew drift with coupling off | at most 20 degrees | 28.5 degrees (19.2 at tt, 16.0 at ss_cold) | ff_hot | missed, on the open list |
-| Project's own: op-amp margin at m = 0.85 | at least 0 mV | -249.7 mV (-249.4 at tt, -248.2 at ff_hot) | ss_cold | missed, on the open list |
+| Output offset, untrimmed, 6 samples | reported | -5.14 to 6.65 mV | tt | measured |
+| Project's own: idle frequency and gain at tt | 260 to 480 kHz, 5.5 to 6.5 dB | 348.4 kHz, 5.99 dB | tt | met |
+| Project's own: coupling factor of each mixer | 0.095 to 0.105 | 0.1000 to 0.1020 | ff_hot | met |
+| Project's own: rating margin, idle at 4.8 V | at least 0 V | 0.021 V (to 0.163) | ff_hot | met |
+| Project's own: rating margin, 0.1 W tone at 4.8 V | at least 0 V | 0.024 V (to 0.176) | ff_hot | met |
+| Project's own: tone THD with the inputs 0.2 V off VDD18/2 | at most 1 % at tt | 0.231 % | tt, 0.2 V below | met |
+| Project's own: skew drift with coupling off | at most 20 degrees | 21.4 degrees (16.7 to 21.4) | ff_hot | missed, on the open list |
+| Project's own: op-amp margin at m = 0.85 | at least 0 mV | -249.7 mV (-249.3 at tt, -248.2 at ff_hot) | ss_cold | missed, on the open list |
+
+The rating margins are the least distance of any terminal voltage of a transistor outside the core,
+and of the core's rail, to the kit's operating limits: 5.5 V from a g5v0d10v5 gate to either
+diffusion where a channel would form, 10.5 V from drain to source, and 1.95 V between any two
+terminals of a 1.8 V device (design notes, Device ratings at 4.8 V).
 
 All five planted faults were caught in that run: the crossed mixer inputs of the drawn core by LVS
 (signoff/core.toml), the mixer fed from its own replica by the coupling factor, the integrators'
 references drawn from the wrong resistor unit by the model's SNR, and in the logic the window one
 TCK period long by the logic bench and TDO left out of reset by the reset test.
 
-That CI run passed on a clean clone: core SIGNOFF PASS, and samtern SIGNOFF OPEN with every
-failure on the open list. It took 5,309 s of wall time for the test command and 338 CPU-minutes
-(the `times` that .ci/run prints), with the tone record of 125 us. The tone runs took 2,570 s of
-that, against 4,186 s for the 220 us record in the CI run of commit 79f3720, so CI with the
-current benches needs about 365 CPU-minutes. The aim of 30 minutes and 180 CPU-minutes is not met
-on this machine and stands on the open list (ci_time, design notes, Simulation time of CI). In
-that run the model bench took 231 to 274 s a corner, one run each among four at once, the flow
-bench 124 s on two threads and the logic bench under a second.
+That CI run took 2,538 s of wall time for the test command and 236 CPU-minutes (the `times` that
+.ci/run prints), with seven whole-circuit runs at once beside the core's one. The CI run of commit
+8d3cbd5, the same benches with four runs at once and the ratings' tone held for a period, took
+3,471 s and 209 CPU-minutes on the same machine. Earlier figures came from other machines of this
+kind: 2,060 s and 125 CPU-minutes for commit 6a8a8a9 on an 8-core machine, before the package, and
+5,309 s and 338 CPU-minutes for commit abd9efd on the slowest machine that has run CI, which runs
+the idle, testmode and tone benches about 2.3 times slower than the machine of commit 0608289. On
+that machine this CI is estimated at 95 to 110 minutes, within CI's 120; the aim of 30 minutes and
+180 CPU-minutes is not met and stands on the open list (ci_time, design notes, Simulation time of
+CI). In the run of commit 0608289 the model bench took about 130 to 180 s a corner and the flow bench
+about 70 s, from the times of their run folders' files, and the logic bench under a second.
+
 
 ## Set-up and use
 
@@ -113,6 +126,8 @@ OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the sky130A kit under $PDK
 rsync and patch from Debian's packages.
 
 Other targets: `make cosim` builds the test-mode logic for ngspice's d_cosim with Verilator,
+`make rating` writes build/rating.spice, the device-rating probes that the battery and rating
+benches include,
 `make tables` writes the gm/ID and delay tables that the cells were sized from, `make crossover`
 runs the behavioural study of the coupled loops, `make trade` prints the loop model's figures for
 each candidate integrator network, `make recovery` runs the recovery from a clipping input at tt
@@ -138,8 +153,8 @@ side to THH, THL, VTM, VREF and NTM.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: opamp, comparator_high, comparator_low, latch, window, driver, bridge, sense, bias, supervisor, and the parents core.spice and samtern.spice |
-| benches/ | the whole-circuit decks (idle, battery, tone, testmode, startup, stability, overload, recovery), their shared board and start files, and measure.py, which takes the figures from the waveforms |
+| cells/ | one subcircuit a file: opamp, comparator_high, comparator_low, latch, window, driver, bridge (with its decoupling), sense, bias, supervisor, decap (the control rail's decoupling), and the parents core.spice and samtern.spice |
+| benches/ | the whole-circuit decks (idle, battery, tone, rating, testmode, startup, stability, overload, recovery), their shared board with the package and start files, measure.py, which takes the figures from the waveforms, and rating.py, which writes the device-rating probes from the cells |
 | benches/blocks/ | one bench a block, for its budget at one corner |
 | benches/logic/ | the test-mode logic's self-checking bench, its model and the reset test (Icarus) |
 | rtl/ | the test-mode logic and its d_cosim wrapper |

@@ -33,12 +33,18 @@ class NetlistError(Exception):
 
 
 def subcircuits(path):
-    """{name: (ports, lines)} of the .subckt blocks of a cell file, comments and continuations folded."""
+    """{name: (ports, lines)} of the .subckt blocks of a cell file, with comments dropped.
+
+    The cells write each device on one line, so a continuation line, whose terminals this reader
+    would miss, is an error.
+    """
     found, current = {}, None
     for raw in path.read_text().splitlines():
         line = raw.split("$")[0].strip()
         if not line or line.startswith("*"):
             continue
+        if line.startswith("+"):
+            raise NetlistError(f"{path.name}: continuation lines are not read: {line}")
         words = line.lower().split()
         if words[0] == ".subckt":
             current = words[1]

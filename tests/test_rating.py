@@ -41,6 +41,12 @@ def test_missing_cell_fails(tmp_path):
         rating.probes(tmp_path)
 
 
+def test_continuation_line_fails(tmp_path):
+    (tmp_path / "stage.spice").write_text(".subckt stage a b\nxm a b\n+ b b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    with pytest.raises(rating.NetlistError):
+        rating.library(tmp_path)
+
+
 def run_pairs(tmp_path, watched, first, second):
     deck = tmp_path / "deck.sp"
     deck.write_text("rating test\n"

@@ -13,6 +13,7 @@ samtern 10 kHz tone at the 0.1 W level
 
 * whole tone periods held after 20 us of settling; the rows that read only the last period hold one
 .param periods=2
+* signoff checks that a deck uses a parameter in braces, and a .csparam line does not count
 .param held={periods}
 .csparam stop={20u + held*100u}
 
@@ -43,5 +44,4 @@ save v(in_filtered) v(out_filtered)
 tran 5n $&stop 0 2n
 wrdata tone.txt v(in_filtered) v(out_filtered)
 .endc
-
 .end
